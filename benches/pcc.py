@@ -1,0 +1,109 @@
+"""pcc bench: the hd3 stimulus on the filter and on a copy without its PCC
+branches, at the same bias, as two ngspice processes at once; prints the
+HD3 of both and the improvement (copy minus filter, in dB).
+
+Runs under signoff as a command bench: the models come from
+$SIGNOFF_HEADER, the listed cells from $SIGNOFF_NETLIST, the work folder is
+$SIGNOFF_DIR, and it starts in the project's root.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import tones  # noqa: E402
+from benches.spectrum import MeasurementError, read_columns  # noqa: E402
+from netlist.nopcc import SOURCES, strip  # noqa: E402
+
+KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def dut_lines(section_folder):
+    """The macro's netlist includes, less the listed cells (signoff supplies
+    them), with the sections taken from the given folder."""
+    lines = []
+    for line in (ROOT / "benches" / "dut.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) != 2 or words[0].lower() != ".include":
+            lines.append(line)
+            continue
+        path = words[1]
+        if path.startswith("build/xschem/"):
+            continue
+        if Path(path).name in SOURCES:
+            lines.append(f".include {Path(section_folder) / Path(path).name}")
+        else:
+            lines.append(f".include {ROOT / path}")
+    return lines
+
+
+def compose(header, cells, kit_cells, section_folder):
+    """The hd3 deck with its models, cells and sections replaced."""
+    deck = []
+    for line in (ROOT / "benches" / "hd3.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".lib":
+            deck += [f".include {header}", f".include {cells}", f".include {kit_cells}"]
+        elif len(words) == 2 and words[0].lower() == ".include" and words[1] == "benches/dut.spice":
+            deck += dut_lines(section_folder)
+        elif len(words) == 2 and words[0].lower() == ".include":
+            deck.append(f".include {ROOT / words[1]}")
+        else:
+            deck.append(line)
+    if not any(line.startswith(".include") and str(header) in line for line in deck):
+        raise MeasurementError("the hd3 deck has no .lib line to replace")
+    return "\n".join(deck) + "\n"
+
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["PDK_ROOT"]) / "sky130A" / KIT_CELLS)
+    except KeyError as err:
+        raise MeasurementError(f"{err.args[0]} is not set") from None
+
+
+def main():
+    try:
+        header, cells, work, kit_cells = environment()
+        if not cells.is_file():
+            raise MeasurementError(f"no netlist at {cells}")
+        builds = {"pcc": ROOT / "netlist", "nopcc": work / "nopcc_sections"}
+        builds["nopcc"].mkdir(parents=True, exist_ok=True)
+        for name in SOURCES:
+            (builds["nopcc"] / name).write_text(strip((ROOT / "netlist" / name).read_text()))
+        runs = {}
+        for build, sections in builds.items():
+            folder = work / build
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "deck.sp").write_text(compose(header, cells, kit_cells, sections))
+            log = open(folder / "run.log", "w")
+            runs[build] = (subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                            stderr=subprocess.STDOUT), log)
+        figures = {}
+        for build, (proc, log) in runs.items():
+            code = proc.wait()
+            log.close()
+            text = (work / build / "run.log").read_text()
+            if code != 0 or "error" in text.lower():
+                raise MeasurementError(f"the {build} run failed (exit {code}); see {work / build / 'run.log'}")
+            figures[build] = tones.figures("hd3", read_columns(work / build / "out.txt", 2))
+            for line in text.splitlines():
+                if line.startswith("idd_ua ="):
+                    figures[build]["idd_ua"] = float(line.split("=")[1])
+    except MeasurementError as err:
+        print(f"pcc.py: {err}", file=sys.stderr)
+        return 1
+    print(f"hd3_pcc_dbc = {figures['pcc']['hd3_dbc']:.4f}")
+    print(f"hd3_nopcc_dbc = {figures['nopcc']['hd3_dbc']:.4f}")
+    print(f"pcc_gain_db = {figures['nopcc']['hd3_dbc'] - figures['pcc']['hd3_dbc']:.4f}")
+    for build in runs:
+        if "idd_ua" in figures[build]:
+            print(f"idd_{build}_ua = {figures[build]['idd_ua']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

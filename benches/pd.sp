@@ -1,0 +1,23 @@
+pd: enable low, clocks and a 10 kHz 1 Vpp tone running, 20 us; supply current from the transient
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include benches/dut.spice
+.include benches/common.spice
+
+* enable held low: power-down
+ven en 0 0
+
+vsigp sigp 0 sin(0.9 0.25 10k)
+vsign sign 0 sin(0.9 -0.25 10k)
+rsigp sigp inp 1k
+rsign sign inn 1k
+
+.control
+set num_threads=1
+save i(vdd)
+tran 10n 20u 0 50n
+meas tran iavg avg i(vdd) from=5u to=20u
+let ipd_ua = -iavg*1e6
+echo "ipd_ua = $&ipd_ua"
+.endc
+.end

@@ -1,0 +1,59 @@
+* high-q biquad: int2 (damped, pcc) and int3 (notch); phase ports as in sec1
+
+.subckt hiq vdd vss o1p o1n o3p o3n vcm ib2 ib3 p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
+xota2 vdd vss vg2n vg2p o2p o2n vcm ib2 p1 p1b p2 p2b rst ota
+xcf2p vg2p o2p vss cb_cf_int2
+xcf2n vg2n o2n vss cb_cf_int2
+xrs2p vg2p o2p rst rstb vdd vss tgv
+xrs2n vg2n o2n rst rstb vdd vss tgv
+xota3 vdd vss vg3n vg3p o3p o3n vcm ib3 p1 p1b p2 p2b rst ota
+xcf3p vg3p o3p vss cb_cf_int3
+xcf3n vg3n o3n vss cb_cf_int3
+xrs3p vg3p o3p rst rstb vdd vss tgv
+xrs3n vg3n o3n rst rstb vdd vss tgv
+
+* wiring, estimated
+cwv2p vg2p vss 40f
+cwv2n vg2n vss 40f
+cwo2p o2p vss 80f
+cwo2n o2n vss 80f
+cwv3p vg3p vss 40f
+cwv3n vg3n vss 40f
+cwo3p o3p vss 80f
+cwo3n o3n vss 80f
+
+* h1: int1 into int2, delayed, non-inverting, compensated by pcc_int2
+xh1 o1p o1n h1_bp h1_bn h1_tp h1_tn vg2p vg2n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss br_d
+xh1p h1_tp h1_bp vss cb_h1
+xh1n h1_tn h1_bn vss cb_h1
+
+* h5: int3 back into int2, delayed, inverting
+xh5 o3p o3n h5_bp h5_bn h5_tp h5_tn vg2n vg2p vcm p2 p2b p2e p2eb p1 p1b p1e p1eb vdd vss br_d
+xh5p h5_tp h5_bp vss cb_h5
+xh5n h5_tn h5_bn vss cb_h5
+
+* h6: int2 damping, delayed, inverting
+xh6 o2p o2n h6_bp h6_bn h6_tp h6_tn vg2n vg2p vcm p2 p2b p2e p2eb p1 p1b p1e p1eb vdd vss br_d
+xh6p h6_tp h6_bp vss cb_h6
+xh6n h6_tn h6_bn vss cb_h6
+
+* h2: int2 into int3, delay-free, non-inverting
+xh2 o2p o2n h2_bp h2_bn h2_tp h2_tn vg3n vg3p vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss br_f
+xh2p h2_tp h2_bp vss cb_h2
+xh2n h2_tn h2_bn vss cb_h2
+
+* h3: int1 into int3, tracked in phase 1 and held, non-inverting
+xh3 o1p o1n h3_bp h3_bn p1 p1b vdd vss br_h
+xh3p vg3n h3_bp vss cb_h3
+xh3n vg3p h3_bn vss cb_h3
+
+* h7: int1 into int3, delay-free, inverting
+xh7 o1p o1n h7_bp h7_bn h7_tp h7_tn vg3p vg3n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss br_f
+xh7p h7_tp h7_bp vss cb_h7
+xh7n h7_tn h7_bn vss cb_h7
+
+* pcc_int2: far plate on the int1 output in phase 2, on vcm in phase 1
+xpcc2 o1p o1n pcc2_fp pcc2_fn vcm p2 p2b p1 p1b vdd vss br_p
+xpcc2p o2p pcc2_fp vss cb_pcc_int2
+xpcc2n o2n pcc2_fn vss cb_pcc_int2
+.ends

@@ -1,0 +1,16 @@
+PYTHON ?= python3
+SEQ_SOURCES ?= rtl/seq.sv
+SEQ_LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_CELL_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQ_DONT_USE ?= sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__clk* sky130_fd_sc_hd__probe_* sky130_fd_sc_hd__dly*
+SEQ_BUFFER ?= sky130_fd_sc_hd__buf_1
+
+# abc hangs when TMPDIR is long
+build/seq/seq.v: $(SEQ_SOURCES) rtl/synth.tcl rtl/seq.mk
+	@mkdir -p build/seq
+	TMPDIR=/tmp SEQ_SOURCES='$(SEQ_SOURCES)' SEQ_LIBERTY='$(SEQ_LIBERTY)' SEQ_DONT_USE='$(SEQ_DONT_USE)' \
+		SEQ_BUFFER='$(SEQ_BUFFER)' SEQ_NETLIST='$@' yosys -q -l build/seq/synth.log -c rtl/synth.tcl
+
+build/seq/seq.spice: build/seq/seq.v rtl/gates2spice.py $(SEQ_CELL_SPICE)
+	$(PYTHON) rtl/gates2spice.py $< $@ --cells $(SEQ_CELL_SPICE) --top seq \
+		--ports clk rstn bias_en int_rst clk_en ready

@@ -1,0 +1,35 @@
+import pytest
+
+from benches import pcc
+from benches.spectrum import MeasurementError
+from netlist.nopcc import strip
+
+
+def test_copy_drops_only_the_pcc_branches():
+    text = "xa a b c\nxpcc1 a b c br_p\nXPCC1P o f vss cb\nxb d e f\n"
+    assert strip(text) == "xa a b c\nxb d e f\n"
+    with pytest.raises(ValueError):
+        strip("xa a b c\n")
+
+
+def test_every_section_has_pcc_lines():
+    for name in ("sec1.spice", "hiq.spice", "loq.spice"):
+        text = (pcc.ROOT / "netlist" / name).read_text()
+        assert len(strip(text).splitlines()) == len(text.splitlines()) - 3
+
+
+def test_composed_deck_swaps_models_cells_and_sections(tmp_path):
+    deck = pcc.compose(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice", tmp_path / "copy")
+    assert ".lib" not in deck
+    assert f".include {tmp_path / 'header.spice'}" in deck
+    assert f".include {tmp_path / 'copy' / 'sec1.spice'}" in deck
+    assert f".include {pcc.ROOT / 'netlist' / 'sec1.spice'}" not in deck
+    assert "build/xschem" not in deck
+    assert "tran 10n 550u" in deck
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasurementError):
+        pcc.environment()
+    assert pcc.main() == 1
