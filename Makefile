@@ -4,7 +4,7 @@ CELLS := ota tg tgv clkgen bias
 XSCHEM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TYPICAL_BENCHES := gain stop hd3 wake pd
 
-.PHONY: all setup netlists design check typical signoff clean
+.PHONY: all setup netlists design check typical signoff pccsteps clean
 
 all: netlists
 
@@ -39,6 +39,10 @@ typical: setup netlists
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
+
+# virtual-ground steps of the pcc integrators with and without pcc, outside sign-off
+pccsteps: setup netlists
+	$(PYTHON) benches/pccsteps.py build/pccsteps
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -25,7 +25,7 @@ def test_composed_deck_swaps_models_cells_and_sections(tmp_path):
     assert f".include {tmp_path / 'copy' / 'sec1.spice'}" in deck
     assert f".include {pcc.ROOT / 'netlist' / 'sec1.spice'}" not in deck
     assert "build/xschem" not in deck
-    assert "tran 10n 550u" in deck
+    assert "tran 10n 534u 0 50n" in deck
 
 
 def test_missing_environment_fails(monkeypatch):

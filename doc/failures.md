@@ -25,3 +25,30 @@ A plain pfet_01v8 used as the hold capacitor on the mirror gate sat 0.8 V below 
 
 ## Bias start-up on a supply ramp
 The bias took 15.1 us to start on a 10 us supply ramp. The start-up node flipped at about 1.3 V of supply and ended the push while the current was still 0.3 uA, and the approach from below is slow. The start-up node's hold capacitor was raised from 2/2 to 4/4, giving 11.7 us.
+
+## clkgen leakage at ff_hot
+The idle current of clkgen was 1747 nA at ff_hot (clkgen bench). pfet_01v8 at L = 0.15 um leaks 48 nA per um of width there. Every pfet in clkgen now has L = 0.18 um, which gives 15 nA.
+
+## clkgen non-overlap margin
+With the feedback delay inverters at L = 4 um the non-overlap was 12.4 ns at tt and 13.3 ns at ff_hot against the 10 ns target. They are now L = 5 um, giving 18.9 and 16.0 ns.
+
+## Sequencer synthesis
+Yosys's `check -assert` failed with nets used but not driven, because the cell directions were unknown; the Liberty is now read with `read_liberty -lib` first. abc picked lpflow isolation buffers and clock inverters, which the design does not want; they are on the dont-use list. Yosys wrote `clk_en = bias_en` as an alias, which SPICE cannot express; `insbuf` inserts a buf_1.
+
+## Sequencer miscounts in ngspice
+In the whole filter the wake-up counter skipped and repeated counts, and int_rst even rose again after ready (whole-filter debug run at tt, ready never rose within 116 us). The kit's standard-cell netlists carry no junction or wiring capacitance, so their latch nodes hold charges far below ngspice's charge tolerance, and the time steps that suit the analog circuit let a latch resolve to the wrong state. Tighter tolerances (reltol 1e-4 with chgtol 1e-17, or trtol 1) fixed the counter but made the whole filter four times slower. 10 fF on every node (ngspice's cshunt), an estimate of the wiring and junction capacitance, fixed it at no cost in run time; with it ready rises 42.9 us after enable at tt.
+
+## Enable raised at a clock edge
+With en rising 10 ns before a clk1 edge the first synchroniser flop went metastable in ngspice and the sequence stalled. en is asynchronous and a real flop resolves, but a noiseless simulation may not. The benches raise en a quarter period after a clk1 edge, and the datasheet says en is synchronised by two flops.
+
+## Operating point with every switch open
+With en low every switch is open, most capacitor plates float and the operating point failed (gmin and source stepping both failed). Only ngspice's transient operating point got through, and only with a 10 ns maximum step, which made a whole-filter run take 35 minutes. 10 Gohm from every node to ground (rshunt) lets the operating point converge, and the maximum step is now 50 ns.
+
+## Capacitor array far above the plan's estimate
+The plan expected about 190 units a half. With the prototype's 0.08 dB ripple only 0.02 dB is left for rounding, and no rounding found by the joint integer search and a local search below about 700 units a half met 0.1 dB (design script). The array is 865 units a half (88 pF) including PCC; kT/C noise is then 117 uVrms, well inside its 260 uV budget, and the integrators' charges grow in proportion.
+
+## HD3 of -20 dBc: amplifiers far too slow for the array
+The first whole-filter run gave -20 dBc HD3 and a fundamental 4.9 dB low (hd3 bench at tt, OTA at ib = 1 uA, 4 uA tail). Integrator outputs sampled at each phase end showed int1 already at -28 dBc: int1 had to move about 2 pC in phase 1 with 4 uA of slew current, and its unity-gain frequency with the 88 pF array left a time constant of about 270 ns in a 0.8 us phase. Every width in the OTA is now four times larger and the bias delivers 4 uA to each OTA (16 uA tail, 52 uA an OTA); HD3 is then -62.7 dBc over one cycle at tt (whole-filter debug run) and every integrator's amplitude agrees with the design script within 1%.
+
+## PCC gate missed at int1 and int4
+The design script's charge table misses its 30% gate. At int2 PCC leaves 19% of the peak charge, but its far plate, driven by int1, adds about 1.2 pC to int1 (1231 fC against 749 fC without PCC). At int4 the load of int5's delay-free input branch, which no PCC from int3 can supply because int4's output is 90 degrees from it at 10 kHz, leaves 55%. The switched readers of an integrator draw C x V every period, and a PCC capacitor driven from the input signal cannot supply them. This stays open; the gate is kept.
