@@ -4,7 +4,7 @@ CELLS := ota tg tgv clkgen bias
 XSCHEM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TYPICAL_BENCHES := gain stop hd3 wake pd
 
-.PHONY: all setup netlists design check typical signoff pccsteps clean
+.PHONY: all setup netlists design check typical signoff pccsteps biassweep reltol clean
 
 all: netlists
 
@@ -30,6 +30,8 @@ netlist/capbanks.spice: design/units.json netlist/mkbanks.py
 # the design script rewrites the unit counts; run it after a change of the plan's figures
 design:
 	$(PYTHON) design/design.py
+	$(PYTHON) netlist/mkbanks.py design/units.json netlist/capbanks.spice
+	$(PYTHON) design/plot.py
 
 check: setup netlists
 	$(PYTHON) -m pytest -q tests
@@ -43,6 +45,15 @@ typical: setup netlists
 # virtual-ground steps of the pcc integrators with and without pcc, outside sign-off
 pccsteps: setup netlists
 	$(PYTHON) benches/pccsteps.py build/pccsteps
+
+# hd3 of both builds against the ota bias current, outside sign-off
+biassweep: setup netlists
+	$(PYTHON) benches/biassweep.py tt 2 4 6
+	$(PYTHON) benches/biassweep.py ss_cold 4
+
+# hd3 at the default reltol and at half of it, outside sign-off
+reltol: setup netlists
+	$(PYTHON) benches/reltol.py 1e-3 5e-4
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -15,52 +15,21 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import tones  # noqa: E402
 from benches.spectrum import MeasurementError, read_columns  # noqa: E402
-from netlist.nopcc import SOURCES, strip  # noqa: E402
+from benches.hd3deck import KIT_CELLS, SECTIONS, hd3_deck  # noqa: E402
+from netlist.nopcc import strip  # noqa: E402
 
-KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-def dut_lines(section_folder):
-    """The macro's netlist includes, less the listed cells (signoff supplies
-    them), with the sections taken from the given folder."""
-    lines = []
-    for line in (ROOT / "benches" / "dut.spice").read_text().splitlines():
-        words = line.split()
-        if len(words) != 2 or words[0].lower() != ".include":
-            lines.append(line)
-            continue
-        path = words[1]
-        if path.startswith("build/xschem/"):
-            continue
-        if Path(path).name in SOURCES:
-            lines.append(f".include {Path(section_folder) / Path(path).name}")
-        else:
-            lines.append(f".include {ROOT / path}")
-    return lines
 
 
 def compose(header, cells, kit_cells, section_folder):
-    """The hd3 deck with its models, cells and sections replaced."""
-    deck = []
-    for line in (ROOT / "benches" / "hd3.sp").read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".lib":
-            deck += [f".include {header}", f".include {cells}", f".include {kit_cells}"]
-        elif len(words) == 2 and words[0].lower() == ".include" and words[1] == "benches/dut.spice":
-            deck += dut_lines(section_folder)
-        elif len(words) == 2 and words[0].lower() == ".include":
-            deck.append(f".include {ROOT / words[1]}")
-        else:
-            deck.append(line)
-    if not any(line.startswith(".include") and str(header) in line for line in deck):
-        raise MeasurementError("the hd3 deck has no .lib line to replace")
-    return "\n".join(deck) + "\n"
+    """The hd3 deck with signoff's models and cells and the given sections."""
+    return hd3_deck([f".include {header}", f".include {cells}", f".include {kit_cells}"], section_folder,
+                    skip_cells=True)
 
 
 def environment():
     try:
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["PDK_ROOT"]) / "sky130A" / KIT_CELLS)
+                Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["PDK_ROOT"]) / KIT_CELLS)
     except KeyError as err:
         raise MeasurementError(f"{err.args[0]} is not set") from None
 
@@ -72,7 +41,7 @@ def main():
             raise MeasurementError(f"no netlist at {cells}")
         builds = {"pcc": ROOT / "netlist", "nopcc": work / "nopcc_sections"}
         builds["nopcc"].mkdir(parents=True, exist_ok=True)
-        for name in SOURCES:
+        for name in SECTIONS:
             (builds["nopcc"] / name).write_text(strip((ROOT / "netlist" / name).read_text()))
         runs = {}
         for build, sections in builds.items():
@@ -93,7 +62,7 @@ def main():
             for line in text.splitlines():
                 if line.startswith("idd_ua ="):
                     figures[build]["idd_ua"] = float(line.split("=")[1])
-    except MeasurementError as err:
+    except (MeasurementError, ValueError, OSError) as err:
         print(f"pcc.py: {err}", file=sys.stderr)
         return 1
     print(f"hd3_pcc_dbc = {figures['pcc']['hd3_dbc']:.4f}")

@@ -19,39 +19,22 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.spectrum import MeasurementError, read_columns  # noqa: E402
-from netlist.nopcc import SOURCES, strip  # noqa: E402
+from benches.hd3deck import KIT_CELLS, SECTIONS, hd3_deck  # noqa: E402
+from netlist.nopcc import strip  # noqa: E402
 
 PERIOD = 1 / 600e3
 PROBES = {"int1": ("xdut.xs1.vgp", "xdut.xs1.vgn"), "int2": ("xdut.xhq.vg2p", "xdut.xhq.vg2n"),
           "int3": ("xdut.xhq.vg3p", "xdut.xhq.vg3n"), "int4": ("xdut.xlq.vg4p", "xdut.xlq.vg4n")}
 STOP_US = 300
-KIT = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def deck(sections):
     vectors = " ".join(f"v({p},{n})" for p, n in PROBES.values())
-    lines = []
-    for line in (ROOT / "benches" / "hd3.sp").read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".lib":
-            lines += [line, f".include {Path(os.environ['PDK_ROOT']) / 'sky130A' / KIT}"]
-        elif len(words) == 2 and words[0].lower() == ".include" and words[1] == "benches/dut.spice":
-            for inc in (ROOT / "benches" / "dut.spice").read_text().splitlines():
-                parts = inc.split()
-                if len(parts) == 2 and Path(parts[1]).name in SOURCES:
-                    lines.append(f".include {Path(sections) / Path(parts[1]).name}")
-                elif len(parts) == 2:
-                    lines.append(f".include {ROOT / parts[1]}")
-        elif len(words) == 2 and words[0].lower() == ".include":
-            lines.append(f".include {ROOT / words[1]}")
-        elif words and words[0] in ("save", "wrdata", "meas", "let", "echo"):
-            continue
-        elif words and words[0] == "tran":
-            lines += [f"save {' '.join(f'v({p}) v({n})' for p, n in PROBES.values())}",
-                      f"tran 10n {STOP_US}u 0 20n", f"wrdata vg.txt {vectors}"]
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
+    models = [f".lib {Path(os.environ['PDK_ROOT']) / 'sky130A/libs.tech/combined/sky130.lib.spice'} tt",
+              f".include {Path(os.environ['PDK_ROOT']) / KIT_CELLS}"]
+    analysis = [f"save {' '.join(f'v({p}) v({n})' for p, n in PROBES.values())}",
+                f"tran 10n {STOP_US}u 0 20n", f"wrdata vg.txt {vectors}"]
+    return hd3_deck(models, sections, analysis=analysis)
 
 
 def steps(data):
@@ -76,10 +59,10 @@ def steps(data):
 
 
 def main(argv):
-    work = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "pccsteps"
+    work = (Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "pccsteps").resolve()
     copy = work / "nopcc_sections"
     copy.mkdir(parents=True, exist_ok=True)
-    for name in SOURCES:
+    for name in SECTIONS:
         (copy / name).write_text(strip((ROOT / "netlist" / name).read_text()))
     runs = {}
     for build, sections in (("pcc", ROOT / "netlist"), ("nopcc", copy)):

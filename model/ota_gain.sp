@@ -39,6 +39,9 @@ lsrv srv xo.ctrl {lbig}
 
 .control
 set num_threads=1
+noise v(outp,outn) vac dec 20 1 100meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
 foreach half -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4
   alter vsetp dc = $half
   alter vsetn dc = $half
@@ -49,10 +52,5 @@ foreach half -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.2
   let a = real(db((v(outp)-v(outn))/(v(inp)-v(inn))))
   echo "gain_point $vodv $&a"
 end
-alter vsetp dc = 0
-alter vsetn dc = 0
-noise v(outp,outn) vac dec 20 1 100meg
-setplot noise1
-wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -38,11 +38,12 @@ set num_threads=1
 op
 let idd = -i(vdd)*1e6
 echo "idd_ua = $&idd"
-ac lin 2 1k 1meg
-let gm = real(i(vshort)[0])
-let cin = imag(i(einp)[1])/(2*pi*1e6*0.5)
-let cunit = abs(imag(i(vunit)[1]))/(2*pi*1e6)
+ac lin 1 1k 1k
+let gm = real(i(vshort))
 echo "gm_s = $&gm"
+ac lin 1 1meg 1meg
+let cin = abs(imag(i(einp)))/(2*pi*1e6*0.5)
+let cunit = abs(imag(i(vunit)))/(2*pi*1e6)
 echo "cin_f = $&cin"
 echo "cunit_f = $&cunit"
 dc vid -0.6 0.6 0.005

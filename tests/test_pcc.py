@@ -33,3 +33,14 @@ def test_missing_environment_fails(monkeypatch):
     with pytest.raises(MeasurementError):
         pcc.environment()
     assert pcc.main() == 1
+
+
+def test_deck_rewrites_bias_supply_and_analysis(tmp_path):
+    from benches.hd3deck import hd3_deck
+    deck = hd3_deck([".lib models ss", ".temp -40"], tmp_path, bias=tmp_path / "bias.spice", vdd=1.7,
+                    analysis=["tran 10n 1u", "wrdata vg.txt v(a)"])
+    assert ".lib models ss" in deck and ".temp -40" in deck
+    assert f".include {tmp_path / 'bias.spice'}" in deck
+    assert "build/xschem/bias.spice" not in deck
+    assert ".param vdd=1.7" in deck and ".param vdd=1.8" not in deck
+    assert "tran 10n 1u" in deck and "534u" not in deck and "idd_ua" not in deck

@@ -1,0 +1,53 @@
+"""The hd3 deck rewritten for runs outside a plain deck: its models, cells,
+sections, bias cell or analysis replaced, with every path made absolute."""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from netlist.nopcc import SOURCES as SECTIONS  # noqa: E402
+
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def dut_includes(sections, skip_cells=False, bias=None):
+    lines = []
+    for line in (ROOT / "benches" / "dut.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) != 2 or words[0].lower() != ".include":
+            lines.append(line)
+        elif words[1].startswith("build/xschem/") and skip_cells:
+            continue
+        elif Path(words[1]).name in SECTIONS:
+            lines.append(f".include {Path(sections) / Path(words[1]).name}")
+        elif bias is not None and words[1] == "build/xschem/bias.spice":
+            lines.append(f".include {bias}")
+        else:
+            lines.append(f".include {ROOT / words[1]}")
+    return lines
+
+
+def hd3_deck(models, sections, skip_cells=False, bias=None, vdd=None, analysis=None):
+    """models: the lines that replace the deck's .lib line; analysis: the
+    lines that replace its save, tran, measure and wrdata lines."""
+    deck, replaced = [], False
+    for line in (ROOT / "benches" / "hd3.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".lib":
+            deck += list(models)
+            replaced = True
+        elif vdd is not None and words[:1] == [".param"] and words[1].startswith("vdd="):
+            deck.append(f".param vdd={vdd}")
+        elif words == [".include", "benches/dut.spice"]:
+            deck += dut_includes(sections, skip_cells, bias)
+        elif len(words) == 2 and words[0].lower() == ".include":
+            deck.append(f".include {ROOT / words[1]}")
+        elif analysis is not None and words and words[0] in ("save", "meas", "let", "echo", "wrdata"):
+            continue
+        elif analysis is not None and words and words[0] == "tran":
+            deck += list(analysis)
+        else:
+            deck.append(line)
+    if not replaced:
+        raise ValueError("the hd3 deck has no .lib line to replace")
+    return "\n".join(deck) + "\n"

@@ -1,0 +1,361 @@
+"""Discrete-time model of the filter, stepped phase by phase.
+
+The half circuit is a set of capacitors whose plates the switches put on
+nets: the input x, vcm (0), each integrator's virtual ground vg and output
+out, or a floating plate.  A plate on net n with polarity p (p = -1 for a
+plate wired to the other half) gives the capacitor the incidence vector
+e = pA u(nA) - pB u(nB), its charge is q = C e.v and net n holds the charge
+(sum of C e e^T) v.  At each phase edge every plate keeps its charge, so the
+nets' charges are Q = sum e_new q_old, and the voltages just after the edge
+solve K v = Q.  Through the phase each amplifier k adds charge Q_k to its
+output, v = v0 + S Q with S = K^-1 B, and
+
+    dQ_k/dt = I(vid_k),  vid_k = -2 (vg_k + F(out_k))
+
+with I the large-signal transfer of the OTA (slewing at its extremes, gm
+about zero) and F the input error that the finite, swing-dependent dc gain
+leaves (F' = 1/A).
+
+With switch resistance, a capacitor that a switch connects in a phase keeps
+its charge as a state, dq/dt = (e.v - q/C) / R, and takes it from its nets,
+dQ/dt = -e dq/dt.  The linear part (switches, gm about zero) is stepped
+exactly by its matrix exponential, the OTA's departure from gm vid at the
+step's midpoint.
+"""
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.linalg import expm
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "design"))
+from scnet import Branch, Network  # noqa: E402
+
+from model.params import (ADC_SAMPLE_F, BOTTOM_SHARE, FS, OUTPUT_LOAD_F, PHASE_S,  # noqa: E402
+                          TOP_SHARE, VG_WIRE_F)
+
+INTEGRATORS = ["int1", "int2", "int3", "int4", "int5"]
+GROUND = ("gnd", 1)
+
+
+@dataclass
+class Capacitor:
+    name: str
+    farad: float
+    # per phase: plate a and plate b as (net, polarity); net "gnd" is vcm
+    plates: dict = field(default_factory=dict)
+    pcc: bool = False
+    # per phase: the switches in series with it ("tg" signal side, "tgv" virtual-ground side)
+    switches: dict = field(default_factory=dict)
+
+
+def read_units(path=ROOT / "design" / "units.json"):
+    data = json.loads(Path(path).read_text())
+    for key in ("unit", "integrators", "branches", "pcc"):
+        if key not in data:
+            raise ValueError(f"{path}: no {key}")
+    return data
+
+
+def _source(name):
+    return "x" if name == "x" else f"out_{name}"
+
+
+def branch_plates(kind, source, dest, sign):
+    """Plates of a branch capacitor in phases 1 and 2: plate a on the source
+    side, plate b on the virtual-ground side.  A delayed branch delivers
+    with the sign of its wiring; a delay-free, held or unswitched one
+    inverts, so its plate b goes to the other half for a positive sign."""
+    src = (_source(source), 1)
+    vg = f"vg_{dest}"
+    float_net = (f"float_{source}_{dest}_{kind}", 1)
+    if kind in ("d1", "d2"):
+        sample = int(kind[1])
+        deliver = 3 - sample
+        return {sample: (src, GROUND), deliver: (GROUND, (vg, sign))}
+    if kind in ("f1", "f2"):
+        on = int(kind[1])
+        return {on: (src, (vg, -sign)), 3 - on: (GROUND, GROUND)}
+    if kind in ("h1", "h2"):
+        on = int(kind[1])
+        return {on: (src, (vg, -sign)), 3 - on: (float_net, (vg, -sign))}
+    if kind == "u":
+        return {1: (src, (vg, -sign)), 2: (src, (vg, -sign))}
+    raise ValueError(f"unknown branch kind {kind!r}")
+
+
+def branch_switches(kind):
+    if kind in ("d1", "d2", "f1", "f2"):
+        return {1: ("tg", "tgv"), 2: ("tg", "tgv")}
+    if kind in ("h1", "h2"):
+        on = int(kind[1])
+        return {on: ("tg",), 3 - on: ()}
+    return {1: (), 2: ()}
+
+
+def draw(units, unit_f, sigma, rng):
+    """Capacitance of a bank of units drawn one by one, averaged over the
+    two halves (the differential circuit sees their mean)."""
+    if rng is None or sigma == 0:
+        return units * unit_f
+    return unit_f * np.sum(1 + sigma * rng.standard_normal(2 * units)) / 2
+
+
+def capacitors(units, unit_f, sigma=0.0, seed=None, pcc=True, cin_f=0.0, parasitics=True):
+    """Every capacitor of the half circuit with its plates in each phase."""
+    rng = np.random.default_rng(seed) if seed is not None else None
+    caps = []
+
+    def add(name, farad, plates, is_pcc=False, top_share=TOP_SHARE, bottom_share=BOTTOM_SHARE, switches=None):
+        caps.append(Capacitor(name, farad, plates, is_pcc, switches or {}))
+        if not parasitics:
+            return
+        # bottom plate (a side) and top plate (b side) to substrate, on the net of their plate
+        for share, side, tag in ((bottom_share, 0, "bot"), (top_share, 1, "top")):
+            if share > 0:
+                caps.append(Capacitor(f"{name}_{tag}", share * farad,
+                                      {ph: (plates[ph][side], GROUND) for ph in (1, 2)}, is_pcc))
+
+    for node, count in units["integrators"].items():
+        c = draw(count, unit_f, sigma, rng)
+        # bank top on the virtual ground, bottom on the output
+        add(f"cf_{node}", c, {ph: ((f"out_{node}", 1), (f"vg_{node}", 1)) for ph in (1, 2)},
+            top_share=TOP_SHARE, bottom_share=BOTTOM_SHARE)
+        always = {ph: ((f"out_{node}", 1), GROUND) for ph in (1, 2)}
+        caps.append(Capacitor(f"load_{node}", OUTPUT_LOAD_F, always))
+        caps.append(Capacitor(f"vgpar_{node}", VG_WIRE_F + cin_f,
+                              {ph: ((f"vg_{node}", 1), GROUND) for ph in (1, 2)}))
+    caps.append(Capacitor("adc", ADC_SAMPLE_F, {1: (GROUND, GROUND), 2: (("out_int5", 1), GROUND)},
+                          switches={1: ("tg",), 2: ("tg",)}))
+    for b in units["branches"]:
+        c = draw(b["units"], unit_f, sigma, rng)
+        add(b["name"], c, branch_plates(b["kind"], b["source"], b["dest"], b["sign"]),
+            switches=branch_switches(b["kind"]))
+    if pcc:
+        for p in units["pcc"]:
+            c = draw(p["units"], unit_f, sigma, rng)
+            driven = p["driven_phase"]
+            far = (_source(p["far"]), p["sign"])
+            out = (f"out_{p['node']}", 1)
+            # bank top on the output, bottom on the far plate
+            add(p["name"], c, {driven: (far, out), 3 - driven: (GROUND, out)}, True,
+                switches={1: ("tg",), 2: ("tg",)})
+    return caps
+
+
+class Phase:
+    """The network in one phase: the capacitance matrix of the directly
+    connected capacitors over the internal nets, its coupling to x, and the
+    map from amplifier charge to voltages.  ohms gives each switch's
+    resistance, or None for ideal switches."""
+
+    def __init__(self, caps, phase, nets, ohms=None):
+        self.nets = nets
+        index = {n: i for i, n in enumerate(nets)}
+        count = len(nets)
+        self.incidence = np.zeros((len(caps), count))
+        self.x_incidence = np.zeros(len(caps))
+        for i, cap in enumerate(caps):
+            for (net, polarity), side in zip(cap.plates[phase], (1, -1)):
+                if net == "gnd":
+                    continue
+                if net == "x":
+                    self.x_incidence[i] += side * polarity
+                else:
+                    self.incidence[i, index[net]] += side * polarity
+        self.farad = np.array([cap.farad for cap in caps])
+        ohms = ohms or {}
+        self.ohms = np.array([sum(ohms.get(sw, 0.0) for sw in cap.switches.get(phase, ())) for cap in caps])
+        self.switched = self.ohms > 0
+        direct = ~self.switched
+        inc, c = self.incidence[direct], self.farad[direct]
+        self.k = (inc.T * c) @ inc
+        # a net with no direct capacitor in this phase (a floating plate while it is driven)
+        unused = np.diag(self.k) == 0
+        self.k[unused, unused] = 1.0
+        self.k_x = (inc.T * c) @ self.x_incidence[direct]
+        self.k_inv = np.linalg.inv(self.k)
+        self.m = self.k_inv @ self.k_x
+        self.out = np.array([index[f"out_{n}"] for n in INTEGRATORS])
+        self.vg = np.array([index[f"vg_{n}"] for n in INTEGRATORS])
+        self.b = np.zeros((count, len(INTEGRATORS)))
+        self.b[self.out, np.arange(len(INTEGRATORS))] = 1.0
+        self.s = self.k_inv @ self.b
+        self.s_vg = self.s[self.vg]
+        self.s_out = self.s[self.out]
+        # every capacitor on its nets, as with ideal switches
+        k_all = (self.incidence.T * self.farad) @ self.incidence
+        k_all[np.diag(k_all) == 0, np.diag(k_all) == 0] = 1.0
+        self.s_vg_closed = (np.linalg.inv(k_all) @ self.b)[self.vg]
+        self._stepper = {}
+
+    def net_charges(self, charges):
+        """Charge on each net from its direct plates, which keep their
+        charges across the edge."""
+        direct = ~self.switched
+        return self.incidence[direct].T @ charges[direct]
+
+    def voltages(self, q_nets, x):
+        return self.k_inv @ q_nets - self.m * x
+
+    def start(self, charges, x):
+        """Net voltages just after the edge, from the capacitors' charges."""
+        return self.voltages(self.net_charges(charges), x)
+
+    def charges(self, v, x, switched=None):
+        q = self.farad * (self.incidence @ v + self.x_incidence * x)
+        if switched is not None:
+            q[self.switched] = switched
+        return q
+
+    def time_constants(self, gm_half):
+        """Linear settling time constant of each integrator alone, with
+        ideal switches."""
+        return 1.0 / (gm_half * np.diag(self.s_vg_closed))
+
+    def stepper(self, gm_half, h):
+        """Exact step of the linear part over h and h/2, for the state
+        y = (net charges, switched capacitors' charges):
+        y' = A y + c x + B r, r the OTA current beyond -gm_half vg."""
+        key = (gm_half, h)
+        if key in self._stepper:
+            return self._stepper[key]
+        e = self.incidence[self.switched]
+        xs = self.x_incidence[self.switched]
+        g = 1.0 / self.ohms[self.switched]
+        cs = self.farad[self.switched]
+        nets, ns = len(self.nets), int(self.switched.sum())
+        pick_vg = np.zeros((len(INTEGRATORS), nets))
+        pick_vg[np.arange(len(INTEGRATORS)), self.vg] = 1.0
+        em = e @ self.k_inv
+        a = np.zeros((nets + ns, nets + ns))
+        a[:nets, :nets] = -e.T @ (g[:, None] * em) - gm_half * self.b @ pick_vg @ self.k_inv
+        a[:nets, nets:] = e.T * (g / cs)
+        a[nets:, :nets] = g[:, None] * em
+        a[nets:, nets:] = -np.diag(g / cs)
+        drive = g * (xs - e @ self.m)
+        c = np.concatenate([-e.T @ drive + gm_half * self.b @ (pick_vg @ self.m), drive])
+        b = np.vstack([self.b, np.zeros((ns, len(INTEGRATORS)))])
+        steps = []
+        for span in (h, h / 2):
+            n = nets + ns
+            augmented = np.zeros((2 * n, 2 * n))
+            augmented[:n, :n] = a * span
+            augmented[:n, n:] = np.eye(n) * span
+            full = expm(augmented)
+            phi, gamma = full[:n, :n], full[:n, n:]
+            steps.append((phi, gamma @ c, gamma @ b))
+        self._stepper[key] = steps
+        return steps
+
+
+class Filter:
+    def __init__(self, units, params=None, ideal=False, pcc=True, seed=1, steps=64, parasitics=True,
+                 switches=True, switched_steps=100):
+        self.units = units
+        self.params = params
+        self.ideal = ideal or params is None
+        unit_f = units["unit"]["farad"] if self.ideal else params.unit_f
+        sigma = 0.0 if self.ideal else params.mim_sigma
+        cin = 0.0 if self.ideal else params.cin_f
+        self.caps = capacitors(units, unit_f, sigma, None if self.ideal else seed, pcc, cin, parasitics)
+        nets = [f"{kind}_{n}" for n in INTEGRATORS for kind in ("vg", "out")]
+        for cap in self.caps:
+            for ph in (1, 2):
+                for net, _ in cap.plates[ph]:
+                    if net not in nets and net not in ("gnd", "x"):
+                        nets.append(net)
+        self.nets = nets
+        ohms = None
+        if switches and not self.ideal and params.r_tg_ohm > 0 and params.r_tgv_ohm > 0:
+            ohms = {"tg": params.r_tg_ohm, "tgv": params.r_tgv_ohm}
+        self.ohms = ohms
+        self.phases = {ph: Phase(self.caps, ph, nets, ohms) for ph in (1, 2)}
+        self.steps = steps if ohms is None else switched_steps
+        self.dt = PHASE_S / self.steps
+
+    def current(self, vg, out):
+        p = self.params
+        vid = -2.0 * (vg + p.output_error(out))
+        return np.interp(vid, p.vid_v, p.iout_a)
+
+    def settle(self, phase, v0):
+        """Charge each amplifier supplies through the phase, ideal switches."""
+        ph = self.phases[phase]
+        if self.ideal:
+            # infinite gain, complete settling: every virtual ground ends at 0
+            return np.linalg.solve(ph.s_vg, -v0[ph.vg])
+        vg0, out0 = v0[ph.vg], v0[ph.out]
+        q = np.zeros(len(INTEGRATORS), dtype=v0.dtype)
+
+        def rate(q):
+            return self.current(vg0 + ph.s_vg @ q, out0 + ph.s_out @ q)
+
+        h = self.dt
+        for _ in range(self.steps):
+            k1 = rate(q)
+            k2 = rate(q + 0.5 * h * k1)
+            k3 = rate(q + 0.5 * h * k2)
+            k4 = rate(q + h * k3)
+            q = q + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        return q
+
+    def settle_switched(self, phase, charges, x):
+        """Net voltages and switched charges at the end of the phase, with
+        switch resistance: exponential midpoint steps."""
+        ph = self.phases[phase]
+        gm = self.params.gm_s
+        (phi, gc, gb), (phi2, gc2, gb2) = ph.stepper(2 * gm, self.dt)
+        nets = len(self.nets)
+        rows_vg, rows_out = ph.k_inv[ph.vg], ph.k_inv[ph.out]
+        m_vg, m_out = ph.m[ph.vg], ph.m[ph.out]
+
+        def beyond_linear(y):
+            vg = rows_vg @ y[:nets] - m_vg * x
+            out = rows_out @ y[:nets] - m_out * x
+            return self.current(vg, out) + 2 * gm * vg
+
+        y = np.concatenate([ph.net_charges(charges), charges[ph.switched]])
+        for _ in range(self.steps):
+            middle = phi2 @ y + gc2 * x + gb2 @ beyond_linear(y)
+            y = phi @ y + gc * x + gb @ beyond_linear(middle)
+        return ph.voltages(y[:nets], x), y[nets:]
+
+    def run(self, x):
+        """Steps through len(x) periods; x[n] is the input (half circuit)
+        during phase 1 of period n.  Returns the integrator outputs at the
+        end of phase 1 and of phase 2."""
+        x = np.asarray(x)
+        dtype = complex if np.iscomplexobj(x) else float
+        charges = np.zeros(len(self.caps), dtype)
+        end1 = np.zeros((len(x), len(INTEGRATORS)), dtype)
+        end2 = np.zeros_like(end1)
+        for n, xn in enumerate(x):
+            for phase, x_phase, store in ((1, xn, end1), (2, 0.0, end2)):
+                ph = self.phases[phase]
+                if self.ohms is None:
+                    v0 = ph.start(charges, x_phase)
+                    v = v0 + ph.s @ self.settle(phase, v0)
+                    charges = ph.charges(v, x_phase)
+                else:
+                    v, switched = self.settle_switched(phase, charges, x_phase)
+                    charges = ph.charges(v, x_phase, switched)
+                store[n] = v[ph.out]
+        return end1, end2
+
+    def network(self):
+        """The same capacitors as a phase-accurate network of scnet (ideal
+        virtual grounds), for transfer functions."""
+        unit = self.params.unit_f if self.params is not None and not self.ideal else self.units["unit"]["farad"]
+        feedback = {n: c * unit for n, c in self.units["integrators"].items()}
+        branches = [Branch(b["name"], b["source"], b["dest"], b["kind"], b["sign"] * b["units"] * unit)
+                    for b in self.units["branches"]]
+        return Network(list(INTEGRATORS), branches, feedback)
+
+
+def tone(periods, freq, peak, fs=FS):
+    n = np.arange(periods)
+    return peak * np.sin(2 * np.pi * freq * (n + 0.5) / fs)

@@ -1,0 +1,24 @@
+on resistance of the signal-side and virtual-ground-side switches at vcm
+vdd vdd 0 {vdd}
+vss vss 0 0
+vck ck 0 {vdd}
+vckb ckb 0 0
+
+* 1 mv across each closed switch, both ends at 0.9 v
+vlev lev 0 0.9
+vsig a lev 0.001
+vsigb b lev 0
+xsig a b ck ckb vdd vss tg
+vvg c lev 0.001
+vvgb d lev 0
+xvg c d ck ckb vdd vss tgv
+
+.control
+set num_threads=1
+op
+let rtg = -0.001/i(vsig)
+let rtgv = -0.001/i(vvg)
+echo "r_tg_ohm = $&rtg"
+echo "r_tgv_ohm = $&rtgv"
+.endc
+.end

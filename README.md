@@ -17,7 +17,42 @@ macro has a power-down pin and a sequenced wake-up that ends in `ready`.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no block is drawn yet), measured by the benches named, in
+the `signoff run` of `.ci/run` on a clean clone (benches at tt, ss_cold, ss_hot and ff_hot, mismatch
+samples at tt) unless another run is named. Unmet rows stand in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench | met |
+|---|---|---|---|---|---|---|---|
+| gain at 5 kHz | -0.5 to 0.5 dB | 0.014 | -0.042 | -0.062 | 0.016 | gain | yes |
+| gain 30 kHz minus 5 kHz | -0.5 to 0.5 dB | 0.187 | 0.623 | 0.428 | 0.135 | gain | no, ss_cold |
+| the same, 5 mismatch samples at tt | -0.5 to 0.5 dB | 0.175 to 0.201 | | | | gain | yes |
+| rejection at 72 kHz | at least 55 dB | 55.97 | | | | stop | yes |
+| attenuation at 80 kHz (stretch) | at least 45 dB | 64.03 | | | | stop | yes |
+| HD3, 10 kHz, 1 Vpp | at most -60 dBc | -66.5 | -60.5 | -68.1 | -72.5 | hd3 | yes, on the schematic |
+| HD3 of the copy without PCC minus HD3 | at least 6 dB (stretch 10) | -3.8 | | | | pcc | no |
+| active supply current | at most 550 uA | 258 | 240 | 359 | 262 | hd3 | yes |
+| power-down supply current | at most 5 uA | | | | 1.22 | pd | yes |
+| enable to ready | at most 60 us | 42.9 | 42.9 | 42.9 | 42.9 | wake | yes |
+| output common mode at ready | 890 to 910 mV | 903.5 | 903.1 | 904.5 | 904.2 | wake | yes |
+| the same, 5 mismatch samples at tt | 890 to 910 mV | 900.6 to 908.8 | | | | wake | yes |
+| least differential phase margin | at least 60 deg | 89.2 | 89.2 | 89.3 | 89.3 | stb | yes |
+| least common-mode phase margin | at least 60 deg | 90.7 | 90.6 | 90.6 | 90.7 | stb | yes |
+| bias start-up | at most 20 us | 12.6 | 10.8 | 16.8 | 18.5 | startup | yes |
+| bias start-up at ff, 85 C, 1.7 V (1) | at most 20 us | | | | 20.13 | startup | no |
+| output noise 0.1 to 36 kHz, model (1) | at most 350 uVrms | 155.7 | | 161.2 | | model | yes |
+| HD3, model (1) | at most -60 dBc | -73.2 | | -62.2 | | model | yes |
+| model HD3 minus transistor HD3 (1) | at most 3 dB | 6.7 | | | | model, hd3 | no |
+| sequencer bench failures, outputs unknown after reset (1) | 0, 0 | 0, 0 | | | | seq | yes |
+| flow violations, slack slow, slack fast (1) | 0, at least 0, at least 0 ns | 0, 0.61, 0.145 | | | | flow | yes |
+
+(1) From `signoff sim` runs of these benches with the project's configuration, before the
+benches joined a whole `signoff run`. The flow's figures come from the routed sequencer, extracted
+by the flow.
+
+The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
+silent in transient, so the model adds kT/C of every switched branch to the OTA's input noise from
+.noise, folded by each source's transfer to the output. HD3 with and without PCC at tt is -66.5 and
+-70.3 dBc (pcc bench), so PCC as built costs 3.8 dB; doc/failures.md gives the cause.
 
 ## Use
 

@@ -52,3 +52,10 @@ The first whole-filter run gave -20 dBc HD3 and a fundamental 4.9 dB low (hd3 be
 
 ## PCC gate missed at int1 and int4
 The design script's charge table misses its 30% gate. At int2 PCC leaves 19% of the peak charge, but its far plate, driven by int1, adds about 1.2 pC to int1 (1231 fC against 749 fC without PCC). At int4 the load of int5's delay-free input branch, which no PCC from int3 can supply because int4's output is 90 degrees from it at 10 kHz, leaves 55%. The switched readers of an integrator draw C x V every period, and a PCC capacitor driven from the input signal cannot supply them. This stays open; the gate is kept.
+
+## PCC does not improve HD3
+The pcc_improvement row asks the copy without PCC to be 6 dB worse than the filter at typical. Three attempts are recorded; none reached it.
+1. PCC sized by the lone-integrator rule of the plan's first draft was never built: the design script's charge table showed it over-compensating int2 (design review R1).
+2. PCC sized by the per-phase charge balance of each integrator as connected, with every far plate on its source in phase 1 (design script, first committed sizes 21, 65 and 16 units). int2's peak charge fell to 27% of the copy's, but int1 took the far plate of PCC2 in the phase in which it also drives int2's input branch.
+3. The far plates of PCC2 and PCC4 on their sources in phase 2 (the committed design, 22, 56 and 16 units). The model gives -73.2 dBc with PCC against -78.2 dBc without at tt, and the pcc bench on the schematic gives the figure in the README. With PCC2 cut to one unit the model gives -76.0 dBc, still worse than the copy.
+The model's bias sweep (OTA current and gm scaled from 0.25 to 1 times the 16 uA tail, tt parameters) shows PCC between +1.0 and -5.0 dB at every current: -26.8/-25.8, -38.6/-40.7, -47.7/-50.3, -61.7/-65.2 and -73.2/-78.2 dBc with and without PCC. The cause is the same as the missed charge gate: most of each amplifier's charge goes to the switched readers of its output, which draw C x V every period and which a PCC capacitor driven from the input signal cannot supply, and the far plate of PCC2 moves int2's charge to int1 instead of removing it. A topology whose readers draw only the change of their source (unswitched or tracked-and-held branches), or PCC capacitors driven from the integrator's own input branch's sampled charge, is needed.
