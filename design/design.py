@@ -195,12 +195,12 @@ def noise_gains(coeff):
     freqs = np.linspace(BAND[0], BAND[1], 400)
     gains = {}
     for node in INTEGRATORS:
+        # the input's own branches off, a unit charge into this virtual ground instead
         net = network(coeff)
-        net.branches = [br for br in net.branches]
-        net.branches.append(Branch("inject", "x", node, "d1", 1.0))
         for br in net.branches:
-            if br.source == "x" and br.name != "inject":
+            if br.source == "x":
                 br.value = 0.0
+        net.branches.append(Branch("inject", "x", node, "d1", 1.0))
         h = output_response(net, freqs)[2]
         gains[node] = np.trapezoid(np.abs(h) ** 2, freqs) / (FS / 2)
     return gains

@@ -24,7 +24,7 @@ samples at tt) unless another run is named. Unmet rows stand in `signoff/pending
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench | met |
 |---|---|---|---|---|---|---|---|
 | gain at 5 kHz | -0.5 to 0.5 dB | 0.014 | -0.042 | -0.062 | 0.016 | gain | yes |
-| gain 30 kHz minus 5 kHz | -0.5 to 0.5 dB | 0.187 | 0.623 | 0.428 | 0.135 | gain | no, ss_cold |
+| gain at 30 kHz minus gain at 5 kHz | -0.5 to 0.5 dB | 0.187 | 0.623 | 0.428 | 0.135 | gain | no, ss_cold |
 | the same, 5 mismatch samples at tt | -0.5 to 0.5 dB | 0.175 to 0.201 | | | | gain | yes |
 | rejection at 72 kHz | at least 55 dB | 55.97 | | | | stop | yes |
 | attenuation at 80 kHz (stretch) | at least 45 dB | 64.03 | | | | stop | yes |
@@ -48,6 +48,11 @@ samples at tt) unless another run is named. Unmet rows stand in `signoff/pending
 (1) From `signoff sim` runs of these benches with the project's configuration, before the
 benches joined a whole `signoff run`. The flow's figures come from the routed sequencer, extracted
 by the flow.
+
+The datasheet is doc/datasheet.md. Studies outside sign-off (virtual-ground steps with and without PCC, the model's bias sweep, the
+time-step tolerance) are in doc/studies.md, block benches at the crossings of the ranges in
+doc/crossings.md, the design review in doc/design_review.rst and each design failure in
+doc/failures.md.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient, so the model adds kT/C of every switched branch to the OTA's input noise from
