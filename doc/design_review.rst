@@ -84,8 +84,8 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
      - pcc runs the two builds as two ngspice processes at once; only sampled outputs and supply
        current are saved; the maximum time step is 50 ns.
      - CI wall time, printed by .ci/run (run: 4172 s for the sign-off run on 8 cores with other
-       work on the machine, over the 30-minute aim); the reltol study `make reltol` (run, results in
-       doc/studies.md).
+       work on the machine, over the 30-minute aim); the reltol study `make reltol` (run: halving reltol
+       moves HD3 by 0.65 dB, over the 0.5 dB target; doc/studies.md).
    * - S1
      - A static 2 pF output load misses the charge that a switched ADC sampling capacitor draws
        every period (0.5 pC against 0.05 pC at 1 Vpp).

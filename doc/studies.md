@@ -47,4 +47,14 @@ No current opens the 6 dB window of the pcc_improvement row with this topology.
 
 ## Time-step tolerance
 
-RELTOL_RESULT
+`make reltol` runs the hd3 bench at tt in plain ngspice (the kit's tt library, maximum step
+50 ns) at ngspice's default reltol and at half of it.
+
+| reltol | HD3 (dBc) | HD5 (dBc) |
+|---|---|---|
+| 1e-3 | -66.70 | -108.20 |
+| 5e-4 | -67.35 | -105.29 |
+
+Halving reltol moves HD3 by 0.65 dB, more than the plan's 0.5 dB, so the benches' default
+tolerance is not yet shown to be converged; the signoff runs keep reltol at 1e-3 because a tighter
+tolerance would put CI past its time limit. The same deck under signoff's headers gives -66.52 dBc.
