@@ -3,10 +3,14 @@ corner, and the figures of the kit and the design that the model needs."""
 import json
 import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.spectrum import MeasurementError, read_columns  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 FS = 600e3
@@ -202,27 +206,13 @@ def gain_points(text):
 
 
 def columns(path, count, rows_least=3):
-    """A wrdata file of (x, value) pairs; every pair after the first repeats x."""
+    """A wrdata file of (x, value) pairs, read as the benches read theirs."""
     try:
-        text = Path(path).read_text()
-    except OSError as err:
-        raise ParameterError(f"cannot read {path}: {err}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != count:
-            raise ParameterError(f"{path}:{number}: {len(words)} columns, expected {count}")
-        try:
-            rows.append([float(w) for w in words])
-        except ValueError:
-            raise ParameterError(f"{path}:{number}: not a number") from None
-    if len(rows) < rows_least:
-        raise ParameterError(f"{path}: {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ParameterError(f"{path}: a value is not finite")
+        data = read_columns(path, count)
+    except MeasurementError as err:
+        raise ParameterError(str(err)) from None
+    if len(data) < rows_least:
+        raise ParameterError(f"{path}: {len(data)} rows")
     return data
 
 
