@@ -4,7 +4,7 @@ CELLS := ota tg tgv clkgen bias
 XSCHEM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TYPICAL_BENCHES := gain stop hd3 wake pd
 
-.PHONY: all setup netlists design check typical signoff pccsteps biassweep reltol clean
+.PHONY: all setup netlists design check typical signoff pccsteps hiqsection biassweep reltol clean
 
 all: netlists
 
@@ -24,6 +24,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 include rtl/seq.mk
 
+# the bias cell is typed out from the unit counts of each output
+xschem/bias.sch xschem/bias.sym benches/bias_units.spice &: xschem/bias_sch.py design/currents.json
+	$(PYTHON) xschem/bias_sch.py xschem/bias.sch xschem/bias.sym design/currents.json
+
 netlist/capbanks.spice: design/units.json netlist/mkbanks.py
 	$(PYTHON) netlist/mkbanks.py design/units.json $@
 
@@ -31,29 +35,32 @@ netlist/capbanks.spice: design/units.json netlist/mkbanks.py
 design:
 	$(PYTHON) design/design.py
 	$(PYTHON) netlist/mkbanks.py design/units.json netlist/capbanks.spice
+	$(PYTHON) benches/stbloads.py design/units.json benches/stbloads.spice
 	$(PYTHON) design/plot.py
 
 check: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-# the whole filter at typical, one run per bench, no mismatch samples
+# the whole filter at typical, the benches at once (one ngspice process each), one table of figures
 typical: setup netlists
-	@for bench in $(TYPICAL_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	$(PYTHON) benches/typical.py $(TYPICAL_BENCHES)
 
 # virtual-ground steps of the pcc integrators with and without pcc, outside sign-off
 pccsteps: setup netlists
 	$(PYTHON) benches/pccsteps.py build/pccsteps
 
-# hd3 of both builds against the ota bias current, outside sign-off
-biassweep: setup netlists
-	$(PYTHON) benches/biassweep.py tt 2 4 6
-	$(PYTHON) benches/biassweep.py ss_cold 4
+# the same for sec1 and the high-q biquad alone, loaded as in the filter
+hiqsection: setup netlists
+	$(PYTHON) benches/hiqsection.py build/hiqsection
 
-# hd3 at the default reltol and at half of it, outside sign-off
+# hd3 of both builds against the ota bias unit counts at every sign-off corner, outside sign-off;
+# rows are appended to build/biassweep/table.md, e.g. make biassweep SETS="--set int2=18,int4=18"
+biassweep: setup netlists
+	$(PYTHON) benches/biassweep.py --corners tt,ss_cold,ss_hot,ff_hot --jobs 2 $(SETS)
+
+# hd3 at reltol 1e-3, 5e-4 and 2.5e-4 at once (three processes, about 50 minutes), outside sign-off
 reltol: setup netlists
-	$(PYTHON) benches/reltol.py 1e-3 5e-4
+	$(PYTHON) benches/reltol.py 1e-3 5e-4 2.5e-4
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -16,10 +16,10 @@ ren ens en 100
 
 xdut vdd 0 en ck1 ck2 ib1 ib2 ib3 ib4 ib5 bias
 
-* ota stand-in: nmos diode on each output
+* each output into the ota's own ib diode
 .subckt otaload ib vss
 vsense ib d 0
-xm d d vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xm d d vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 xl1 ib1 0 otaload
 xl2 ib2 0 otaload

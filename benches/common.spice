@@ -6,6 +6,10 @@
 * the kit's standard-cell netlists carry no junction or wiring capacitance, and their latches
 * then resolve wrongly at the time steps of the analog circuit: 10 fF on every node stands in
 .options cshunt=1e-14
+* klu takes the same time steps as the default sparse solver and factors the whole filter's
+* matrix faster (1.25 to 1.5 times the transient's speed); no deck that includes this file runs
+* .noise, which klu breaks
+.options klu
 .param tclk={1/600k} tedge=5n tgap=20n
 vdd vdd 0 {vdd}
 vss vss 0 0

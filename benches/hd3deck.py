@@ -27,11 +27,12 @@ def dut_includes(sections, skip_cells=False, bias=None):
     return lines
 
 
-def hd3_deck(models, sections, skip_cells=False, bias=None, vdd=None, analysis=None):
+def hd3_deck(models, sections, skip_cells=False, bias=None, vdd=None, analysis=None, bench="hd3"):
     """models: the lines that replace the deck's .lib line; analysis: the
-    lines that replace its save, tran, measure and wrdata lines."""
+    lines that replace its save, tran, measure and wrdata lines; bench: the
+    whole-filter deck to rewrite, benches/BENCH.sp."""
     deck, replaced = [], False
-    for line in (ROOT / "benches" / "hd3.sp").read_text().splitlines():
+    for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == ".lib":
             deck += list(models)
@@ -49,5 +50,5 @@ def hd3_deck(models, sections, skip_cells=False, bias=None, vdd=None, analysis=N
         else:
             deck.append(line)
     if not replaced:
-        raise ValueError("the hd3 deck has no .lib line to replace")
+        raise ValueError(f"the {bench} deck has no .lib line to replace")
     return "\n".join(deck) + "\n"

@@ -1,15 +1,45 @@
-ota dc gain against output swing, and supply current
+ota dc gain against output swing, and supply current, biased from the bias cell
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/ota.spice
-.param cl=1.5p cwire=50f lbig=1e15 cbig=1
+.include build/xschem/bias.spice
+.param cl=1.5p cwire=50f
+* lbig and cbig are 1 kH and 1 uF in the bias transient (at 1e15 H and 1 F ngspice's first time
+* step fails), still open and shorted over its 40 us; the control block sets the 1e15 H and 1 F
+* that open the loop at the ac analysis's 1 mHz before the .op
+.param lbig=1e3 cbig=1u
+.param tclk={1/600k} tedge=5n tgap=20n
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vidd vdd vddo 0
 vcms vcms 0 0.9
 rcm vcms vcm 500
-iib vdd ib 4u
+
+* the bias cell on the filter's clocks (600 kHz, 20 ns non-overlap, 5 ns edges, 100 ohm source),
+* en rising after three periods; its output ib2 (int2's count of units) biases the ota through
+* vsib, the other outputs go into the ota's own ib diode
+vck1 ck1s 0 pulse(0 {vdd} {tgap/2} {tedge} {tedge} {tclk/2-tgap-tedge} {tclk})
+vck2 ck2s 0 pulse(0 {vdd} {tclk/2+tgap/2} {tedge} {tedge} {tclk/2-tgap-tedge} {tclk})
+rck1 ck1s ck1 100
+rck2 ck2s ck2 100
+ven ens 0 pwl(0 0 5u 0 5.005u {vdd})
+ren ens en 100
+xb vdd vss en ck1 ck2 ib1 ib2 ib3 ib4 ib5 bias
+vsib ib2 ib 0
+.subckt otadiode ib vss
+xm ib ib vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+xl1 ib1 vss otadiode
+xl3 ib3 vss otadiode
+xl4 ib4 vss otadiode
+xl5 ib5 vss otadiode
+
+* the bias cell's resistor is a switched capacitor, so it has no dc operating point: after the
+* transient its output mirror's gate is held where the transient left it, through rhold
+* (open in the transient), so that the .op and .ac see its own output devices at their current
+vhold hold 0 0
+rhold xb.pg hold 1e12
 
 * cmfb held in phase 1, reset released
 vp1 p1s 0 {vdd}
@@ -49,9 +79,35 @@ lsrv srv xo.ctrl {lbig}
 
 .control
 set num_threads=1
+save v(xb.pg) i(vsib)
+tran 10n 40u
+* six whole periods after start-up; a measure that finds nothing leaves vpg undefined, and the
+* alter that uses it then stops the run; a transient cut short of the window measures 0, so a
+* bias current under 0.1 uA fails every gain figure
+meas tran vpg avg v(xb.pg) from=30u to=40u
+meas tran ibt avg i(vsib) from=30u to=40u
+set nobias = 0
+if ibt < 1e-7
+  set nobias = 1
+end
+let ib_tran_ua = ibt*1e6
+echo "vpg_v = $&vpg"
+echo "ib_tran_ua = $&ib_tran_ua"
+* pg held through 1 mohm: the .op's en is low, and the power-down switch's current into pg
+* (well under 1 mA) moves it by under 1 uV
+alter vhold dc = $&vpg
+alter rhold = 1m
+alter lfp = 1e15
+alter lfn = 1e15
+alter lsrv = 1e15
+alter cacp = 1
+alter cacn = 1
+save all
 op
 let idd = i(vidd)*1e6
+let ib_ua = i(vsib)*1e6
 echo "idd_ua = $&idd"
+echo "ib_ua = $&ib_ua"
 
 * small-signal gain at 1 mHz, vod from -0.5 to 0.5 V (0.25 V a side)
 set amin = 1000
@@ -72,6 +128,11 @@ foreach half -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25
   if $half = 0
     set a0 = "$&a"
   end
+end
+if $nobias = 1
+  echo "ota_gain: the bias cell gave no current in the transient"
+  set a0 = -1000
+  set amin = -1000
 end
 echo "a0_db = $a0"
 echo "a_swing_db = $amin"

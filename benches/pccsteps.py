@@ -37,12 +37,15 @@ def deck(sections):
     return hd3_deck(models, sections, analysis=analysis)
 
 
-def steps(data):
+def steps(data, probes=PROBES, stop_us=STOP_US):
+    """Largest step within 100 ns of each phase's start and largest residue
+    25 ns before each phase's end, over the last 120 periods, for each
+    probed differential virtual ground (columns: time, value pairs)."""
     time = data[:, 0]
     result = {}
-    last = int(STOP_US * 1e-6 / PERIOD) - 1
+    last = int(stop_us * 1e-6 / PERIOD) - 1
     periods = range(last - 120, last)
-    for k, name in enumerate(PROBES):
+    for k, name in enumerate(probes):
         vg = data[:, 2 * k + 1]
         for phase, offset in ((1, 0.0), (2, PERIOD / 2)):
             step, residue = 0.0, 0.0

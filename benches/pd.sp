@@ -14,10 +14,18 @@ rsign sign inn 1k
 
 .control
 set num_threads=1
-save i(vdd)
+save i(vdd) v(outp) v(outn)
 tran 10n 20u 0 50n
 meas tran iavg avg i(vdd) from=5u to=20u
 let ipd_ua = -iavg*1e6
 echo "ipd_ua = $&ipd_ua"
+
+* outputs held at vcm by the reset switches
+meas tran voutp avg v(outp) from=10u to=20u
+meas tran voutn avg v(outn) from=10u to=20u
+let vocm_pd_mv = (voutp + voutn)/2*1e3
+let vod_pd_mv = (voutp - voutn)*1e3
+echo "vocm_pd_mv = $&vocm_pd_mv"
+echo "vod_pd_mv = $&vod_pd_mv"
 .endc
 .end

@@ -1,333 +1,243 @@
-ota loop gain: each integrator's ota in its transfer phase, differential and common-mode loops
+ota loop gain: each integrator's ota in each clock phase with that phase's loads, differential and common-mode loops
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/ota.spice
+.include build/xschem/bias.spice
 
-* integrator loads from design/units.json: integrating capacitor, every input branch on the
-* virtual ground, and every reader of the output with its pcc capacitor (both phases at once)
-.param cf1=9.51p cs1=4.09p cl1=11.29p
-.param cf2=14.93p cs2=11.25p cl2=11.29p
-.param cf3=7.87p cs3=5.73p cl3=8.73p
-.param cf4=10.74p cs4=4.50p cl4=4.75p
-.param cf5=5.32p cs5=4.91p cl5=5.72p
-.param cwire=50f lbig=1e15
+* loads per integrator and phase; benches/stbloads.py writes them from design/units.json
+.include benches/stbloads.spice
+.param cwire=40f
+* lbig is 1 kH in the bias transient (at 1e15 H ngspice's first time step fails); the control
+* block sets the 1e15 H that opens each loop above 1 mHz before the .op and .ac
+.param lbig=1e3
+.param tclk={1/600k} tedge=5n tgap=20n
+.param adm=1 acm=1 aout=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcms vcms 0 0.9
 rcm vcms vcm 500
-
-* cmfb held in phase 1: refresh set a across out and ctrl, set b on vcm and vref
-vp1 p1s 0 {vdd}
-rp1 p1s p1 100
-vp1b p1bs 0 0
-rp1b p1bs p1b 100
-vp2 p2s 0 0
-rp2 p2s p2 100
-vp2b p2bs 0 {vdd}
-rp2b p2bs p2b 100
 vrst rsts 0 0
 rrst rsts rst 100
 
-* ldc closes each loop at dc only, so the capacitive loop holds the operating point;
+* clocks held in each phase; the cmfb refreshes one capacitor set in each
+vhi hi 0 {vdd}
+vlo lo 0 0
+rhi hi ckhi 100
+rlo lo cklo 100
+
+* ldc closes the loop at dc only, so the capacitive loop holds the operating point;
 * ctrl has no dc path in one phase, so bsrv stands in for the cmfb's dc balance through lsrv.
 * the loop gain is the return ratio of the non-reciprocal part of the two-node admittance
 * (input and output for dm, ctrl and output for cm), from current injections in two runs:
 * t = z12 (z12 - z21) / (z11 z22 - z12^2)
+.subckt stbloop vdd vss vcm ib p1 p1b p2 p2b rst cf=1p cvg=0 cout=0
+xo vdd vss ip in op on vcm ib p1 p1b p2 p2b rst ota
+cfp op in {cf}
+cfn on ip {cf}
+cvgp ip vcm {cvg+1f}
+cvgn in vcm {cvg+1f}
+cwp ip vss {cwire}
+cwn in vss {cwire}
+cop op vss {cout}
+con on vss {cout}
+ldcp op in {lbig}
+ldcn on ip {lbig}
+bsrv srv 0 v=0.7+100*((v(op)+v(on))/2-v(vcm))
+lsrv srv xo.ctrl {lbig}
+idip 0 ip dc 0 ac {adm}
+idin in 0 dc 0 ac {adm}
+idop 0 op dc 0 ac {aout}
+idon on 0 dc 0 ac {aout}
+icc 0 xo.ctrl dc 0 ac {acm}
+icop 0 op dc 0 ac {aout/2}
+icon 0 on dc 0 ac {aout/2}
+.ends
 
-* int1
-xo1 vdd vss i1p i1n o1p o1n vcm ib1 p1 p1b p2 p2b rst ota
-iib1 vdd ib1 4u
-cf1p o1p i1n {cf1}
-cf1n o1n i1p {cf1}
-cs1p i1p vcm {cs1}
-cs1n i1n vcm {cs1}
-cl1p o1p vss {cl1}
-cl1n o1n vss {cl1}
-cwi1p i1p vss {cwire}
-cwi1n i1n vss {cwire}
-cwo1p o1p vss {cwire}
-cwo1n o1n vss {cwire}
-ldc1p o1p i1n {lbig}
-ldc1n o1n i1p {lbig}
-bsrv1 srv1 0 v=0.7+100*((v(o1p)+v(o1n))/2-v(vcm))
-lsrv1 srv1 xo1.ctrl {lbig}
-idi1p 0 i1p dc 0 ac 1
-idi1n i1n 0 dc 0 ac 1
-ido1p 0 o1p dc 0 ac 0
-ido1n o1n 0 dc 0 ac 0
-icc1 0 xo1.ctrl dc 0 ac 1
-ico1p 0 o1p dc 0 ac 0
-ico1n 0 o1n dc 0 ac 0
-* int2
-xo2 vdd vss i2p i2n o2p o2n vcm ib2 p1 p1b p2 p2b rst ota
-iib2 vdd ib2 4u
-cf2p o2p i2n {cf2}
-cf2n o2n i2p {cf2}
-cs2p i2p vcm {cs2}
-cs2n i2n vcm {cs2}
-cl2p o2p vss {cl2}
-cl2n o2n vss {cl2}
-cwi2p i2p vss {cwire}
-cwi2n i2n vss {cwire}
-cwo2p o2p vss {cwire}
-cwo2n o2n vss {cwire}
-ldc2p o2p i2n {lbig}
-ldc2n o2n i2p {lbig}
-bsrv2 srv2 0 v=0.7+100*((v(o2p)+v(o2n))/2-v(vcm))
-lsrv2 srv2 xo2.ctrl {lbig}
-idi2p 0 i2p dc 0 ac 1
-idi2n i2n 0 dc 0 ac 1
-ido2p 0 o2p dc 0 ac 0
-ido2n o2n 0 dc 0 ac 0
-icc2 0 xo2.ctrl dc 0 ac 1
-ico2p 0 o2p dc 0 ac 0
-ico2n 0 o2n dc 0 ac 0
-* int3
-xo3 vdd vss i3p i3n o3p o3n vcm ib3 p1 p1b p2 p2b rst ota
-iib3 vdd ib3 4u
-cf3p o3p i3n {cf3}
-cf3n o3n i3p {cf3}
-cs3p i3p vcm {cs3}
-cs3n i3n vcm {cs3}
-cl3p o3p vss {cl3}
-cl3n o3n vss {cl3}
-cwi3p i3p vss {cwire}
-cwi3n i3n vss {cwire}
-cwo3p o3p vss {cwire}
-cwo3n o3n vss {cwire}
-ldc3p o3p i3n {lbig}
-ldc3n o3n i3p {lbig}
-bsrv3 srv3 0 v=0.7+100*((v(o3p)+v(o3n))/2-v(vcm))
-lsrv3 srv3 xo3.ctrl {lbig}
-idi3p 0 i3p dc 0 ac 1
-idi3n i3n 0 dc 0 ac 1
-ido3p 0 o3p dc 0 ac 0
-ido3n o3n 0 dc 0 ac 0
-icc3 0 xo3.ctrl dc 0 ac 1
-ico3p 0 o3p dc 0 ac 0
-ico3n 0 o3n dc 0 ac 0
-* int4
-xo4 vdd vss i4p i4n o4p o4n vcm ib4 p1 p1b p2 p2b rst ota
-iib4 vdd ib4 4u
-cf4p o4p i4n {cf4}
-cf4n o4n i4p {cf4}
-cs4p i4p vcm {cs4}
-cs4n i4n vcm {cs4}
-cl4p o4p vss {cl4}
-cl4n o4n vss {cl4}
-cwi4p i4p vss {cwire}
-cwi4n i4n vss {cwire}
-cwo4p o4p vss {cwire}
-cwo4n o4n vss {cwire}
-ldc4p o4p i4n {lbig}
-ldc4n o4n i4p {lbig}
-bsrv4 srv4 0 v=0.7+100*((v(o4p)+v(o4n))/2-v(vcm))
-lsrv4 srv4 xo4.ctrl {lbig}
-idi4p 0 i4p dc 0 ac 1
-idi4n i4n 0 dc 0 ac 1
-ido4p 0 o4p dc 0 ac 0
-ido4n o4n 0 dc 0 ac 0
-icc4 0 xo4.ctrl dc 0 ac 1
-ico4p 0 o4p dc 0 ac 0
-ico4n 0 o4n dc 0 ac 0
-* int5
-xo5 vdd vss i5p i5n o5p o5n vcm ib5 p1 p1b p2 p2b rst ota
-iib5 vdd ib5 4u
-cf5p o5p i5n {cf5}
-cf5n o5n i5p {cf5}
-cs5p i5p vcm {cs5}
-cs5n i5n vcm {cs5}
-cl5p o5p vss {cl5}
-cl5n o5n vss {cl5}
-cwi5p i5p vss {cwire}
-cwi5n i5n vss {cwire}
-cwo5p o5p vss {cwire}
-cwo5n o5n vss {cwire}
-ldc5p o5p i5n {lbig}
-ldc5n o5n i5p {lbig}
-bsrv5 srv5 0 v=0.7+100*((v(o5p)+v(o5n))/2-v(vcm))
-lsrv5 srv5 xo5.ctrl {lbig}
-idi5p 0 i5p dc 0 ac 1
-idi5n i5n 0 dc 0 ac 1
-ido5p 0 o5p dc 0 ac 0
-ido5n o5n 0 dc 0 ac 0
-icc5 0 xo5.ctrl dc 0 ac 1
-ico5p 0 o5p dc 0 ac 0
-ico5n 0 o5n dc 0 ac 0
+* bias: two bias cells, xba for the phase-1 loops and xbb for the phase-2 loops, so that loop k
+* of each phase carries output ibk of a whole cell, with the counts of the built netlist and
+* each cell loaded as in the filter (each output into one ota's ib diode); copies of the output
+* devices on one held gate would need the counts retyped or generated here.
+* both cells run on the filter's clocks (600 kHz, 20 ns non-overlap, 5 ns edges, 100 ohm
+* source), en rising after two periods; vsibkp carries loop kp's bias current
+vck1 ck1s 0 pulse(0 {vdd} {tgap/2} {tedge} {tedge} {tclk/2-tgap-tedge} {tclk})
+vck2 ck2s 0 pulse(0 {vdd} {tclk/2+tgap/2} {tedge} {tedge} {tclk/2-tgap-tedge} {tclk})
+rck1 ck1s ck1 100
+rck2 ck2s ck2 100
+ven ens 0 pwl(0 0 {2*tclk} 0 {2*tclk+tedge} {vdd})
+ren ens en 100
+xba vdd vss en ck1 ck2 iba1 iba2 iba3 iba4 iba5 bias
+xbb vdd vss en ck1 ck2 ibb1 ibb2 ibb3 ibb4 ibb5 bias
+vsib11 iba1 ib11 0
+vsib21 iba2 ib21 0
+vsib31 iba3 ib31 0
+vsib41 iba4 ib41 0
+vsib51 iba5 ib51 0
+vsib12 ibb1 ib12 0
+vsib22 ibb2 ib22 0
+vsib32 ibb3 ib32 0
+vsib42 ibb4 ib42 0
+vsib52 ibb5 ib52 0
+
+* the bias cell's resistor is a switched capacitor, so it has no dc operating point: after the
+* transient each cell's output mirror gate pg is held where the transient left it, through
+* rholda/b (open in the transient), so that the .op and .ac see the cell's own output devices
+* at their current and output resistance
+vholda holda 0 0
+rholda xba.pg holda 1e12
+vholdb holdb 0 0
+rholdb xbb.pg holdb 1e12
+
+* loops: integrator, then phase
+xl11 vdd vss vcm ib11 ckhi cklo cklo ckhi rst stbloop cf={cf11} cvg={cvg11} cout={cout11}
+xl12 vdd vss vcm ib12 cklo ckhi ckhi cklo rst stbloop cf={cf12} cvg={cvg12} cout={cout12}
+xl21 vdd vss vcm ib21 ckhi cklo cklo ckhi rst stbloop cf={cf21} cvg={cvg21} cout={cout21}
+xl22 vdd vss vcm ib22 cklo ckhi ckhi cklo rst stbloop cf={cf22} cvg={cvg22} cout={cout22}
+xl31 vdd vss vcm ib31 ckhi cklo cklo ckhi rst stbloop cf={cf31} cvg={cvg31} cout={cout31}
+xl32 vdd vss vcm ib32 cklo ckhi ckhi cklo rst stbloop cf={cf32} cvg={cvg32} cout={cout32}
+xl41 vdd vss vcm ib41 ckhi cklo cklo ckhi rst stbloop cf={cf41} cvg={cvg41} cout={cout41}
+xl42 vdd vss vcm ib42 cklo ckhi ckhi cklo rst stbloop cf={cf42} cvg={cvg42} cout={cout42}
+xl51 vdd vss vcm ib51 ckhi cklo cklo ckhi rst stbloop cf={cf51} cvg={cvg51} cout={cout51}
+xl52 vdd vss vcm ib52 cklo ckhi ckhi cklo rst stbloop cf={cf52} cvg={cvg52} cout={cout52}
 
 .control
 set num_threads=1
+
+* bias transient: 27 periods; pg and the currents averaged over the last three whole periods,
+* and the currents over the three before them to see that they have settled
+save v(xba.pg) v(xbb.pg) i(vsib11) i(vsib21) i(vsib31) i(vsib41) i(vsib51) i(vsib12) i(vsib22) i(vsib32) i(vsib42) i(vsib52)
+tran 10n 45u
+let tlate = 24/600e3
+let tend = 27/600e3
+let tearly = 21/600e3
+* each measure is set to -1 first: a measure that finds nothing then reads as no bias
+let vpga = -1
+let vpgb = -1
+meas tran vpga avg v(xba.pg) from=$&tlate to=$&tend
+meas tran vpgb avg v(xbb.pg) from=$&tlate to=$&tend
+echo "vpg_ph1_v = $&vpga"
+echo "vpg_ph2_v = $&vpgb"
+* a cell that did not start leaves its outputs at leakage (about 40 pA at tt); the 0.2 uA floor
+* is a tenth of the nominal of an output of 10 units of 0.2 uA (design/currents.json), and less
+* than a tenth for every output of more units
+set ibfloor = 0.2e-6
+set nobias = 0
+foreach phase 1 2
+foreach int 1 2 3 4 5
+  let ibl = -1
+  let ibe = -1
+  meas tran ibl avg i(vsib{$int}{$phase}) from=$&tlate to=$&tend
+  meas tran ibe avg i(vsib{$int}{$phase}) from=$&tearly to=$&tlate
+  if ibl < $ibfloor
+    echo "stb: the bias cell gave int{$int} in phase {$phase} $&ibl A, under the 0.2 uA floor: it did not start"
+    set nobias = 1
+  end
+  if abs(ibl-ibe) > 0.01*abs(ibl)
+    echo "stb: the bias current of int{$int} in phase {$phase} still moves: $&ibe A, then $&ibl A"
+    set nobias = 1
+  end
+end
+end
+if vpga < 0
+  set nobias = 1
+end
+if vpgb < 0
+  set nobias = 1
+end
+set vpgav = "$&vpga"
+set vpgbv = "$&vpgb"
+
+* the loops opened above 1 mHz, then pg held through 1 mohm: the .op's en is low, and the
+* power-down switch's current into pg (well under 1 mA) moves it by under 1 uV.  reset undoes
+* every alter, so the holds are set again after each
+alterparam lbig=1e15
+reset
+alter vholda dc = $vpgav
+alter rholda = 1m
+alter vholdb dc = $vpgbv
+alter rholdb = 1m
+save all
+op
+foreach phase 1 2
+foreach int 1 2 3 4 5
+  let ibop = i(vsib{$int}{$phase})
+  let ibop_ua = ibop*1e6
+  echo "ib_int{$int}_ph{$phase}_ua = $&ibop_ua"
+  if ibop < $ibfloor
+    echo "stb: int{$int} in phase {$phase} carries $&ibop A at the held gate, under the 0.2 uA floor"
+    set nobias = 1
+  end
+end
+end
+
+ac dec 40 10 1g
+alterparam adm=0
+alterparam acm=0
+alterparam aout=1
+reset
+alter vholda dc = $vpgav
+alter rholda = 1m
+alter vholdb dc = $vpgbv
+alter rholdb = 1m
 ac dec 40 10 1g
 
-* second run: injection at the outputs
-alter @idi1p[acmag]=0
-alter @idi1n[acmag]=0
-alter @icc1[acmag]=0
-alter @ido1p[acmag]=1
-alter @ido1n[acmag]=1
-alter @ico1p[acmag]=0.5
-alter @ico1n[acmag]=0.5
-alter @idi2p[acmag]=0
-alter @idi2n[acmag]=0
-alter @icc2[acmag]=0
-alter @ido2p[acmag]=1
-alter @ido2n[acmag]=1
-alter @ico2p[acmag]=0.5
-alter @ico2n[acmag]=0.5
-alter @idi3p[acmag]=0
-alter @idi3n[acmag]=0
-alter @icc3[acmag]=0
-alter @ido3p[acmag]=1
-alter @ido3n[acmag]=1
-alter @ico3p[acmag]=0.5
-alter @ico3n[acmag]=0.5
-alter @idi4p[acmag]=0
-alter @idi4n[acmag]=0
-alter @icc4[acmag]=0
-alter @ido4p[acmag]=1
-alter @ido4n[acmag]=1
-alter @ico4p[acmag]=0.5
-alter @ico4n[acmag]=0.5
-alter @idi5p[acmag]=0
-alter @idi5n[acmag]=0
-alter @icc5[acmag]=0
-alter @ido5p[acmag]=1
-alter @ido5n[acmag]=1
-alter @ico5p[acmag]=0.5
-alter @ico5n[acmag]=0.5
-ac dec 40 10 1g
+let pdm = 1000
+let pcm = 1000
+foreach int 1 2 3 4 5
+foreach phase 1 2
+  let vi1 = ac1.v(xl{$int}{$phase}.ip)-ac1.v(xl{$int}{$phase}.in)
+  let vo1 = ac1.v(xl{$int}{$phase}.op)-ac1.v(xl{$int}{$phase}.on)
+  let vi2 = ac2.v(xl{$int}{$phase}.ip)-ac2.v(xl{$int}{$phase}.in)
+  let vo2 = ac2.v(xl{$int}{$phase}.op)-ac2.v(xl{$int}{$phase}.on)
+  let tdm = vi2*(vi2-vo1)/(vi1*vo2-vi2*vi2)
+  let vc1 = ac1.v(xl{$int}{$phase}.xo.ctrl)
+  let oc1 = (ac1.v(xl{$int}{$phase}.op)+ac1.v(xl{$int}{$phase}.on))/2
+  let vc2 = ac2.v(xl{$int}{$phase}.xo.ctrl)
+  let oc2 = (ac2.v(xl{$int}{$phase}.op)+ac2.v(xl{$int}{$phase}.on))/2
+  let tcm = vc2*(vc2-oc1)/(vc1*oc2-vc2*vc2)
+  let mag_dm = db(tdm)
+  let ph_dm = 180/pi*cph(tdm)
+  let mag_cm = db(tcm)
+  let ph_cm = 180/pi*cph(tcm)
 
-* return ratios
-let tdm1 = ac2.v(i1p)-ac2.v(i1n)
-let tdm1 = tdm1*(tdm1-(ac1.v(o1p)-ac1.v(o1n)))/((ac1.v(i1p)-ac1.v(i1n))*(ac2.v(o1p)-ac2.v(o1n))-tdm1*tdm1)
-let tcm1 = ac2.v(xo1.ctrl)
-let tcm1 = tcm1*(tcm1-(ac1.v(o1p)+ac1.v(o1n))/2)/(ac1.v(xo1.ctrl)*(ac2.v(o1p)+ac2.v(o1n))/2-tcm1*tcm1)
-let tdm2 = ac2.v(i2p)-ac2.v(i2n)
-let tdm2 = tdm2*(tdm2-(ac1.v(o2p)-ac1.v(o2n)))/((ac1.v(i2p)-ac1.v(i2n))*(ac2.v(o2p)-ac2.v(o2n))-tdm2*tdm2)
-let tcm2 = ac2.v(xo2.ctrl)
-let tcm2 = tcm2*(tcm2-(ac1.v(o2p)+ac1.v(o2n))/2)/(ac1.v(xo2.ctrl)*(ac2.v(o2p)+ac2.v(o2n))/2-tcm2*tcm2)
-let tdm3 = ac2.v(i3p)-ac2.v(i3n)
-let tdm3 = tdm3*(tdm3-(ac1.v(o3p)-ac1.v(o3n)))/((ac1.v(i3p)-ac1.v(i3n))*(ac2.v(o3p)-ac2.v(o3n))-tdm3*tdm3)
-let tcm3 = ac2.v(xo3.ctrl)
-let tcm3 = tcm3*(tcm3-(ac1.v(o3p)+ac1.v(o3n))/2)/(ac1.v(xo3.ctrl)*(ac2.v(o3p)+ac2.v(o3n))/2-tcm3*tcm3)
-let tdm4 = ac2.v(i4p)-ac2.v(i4n)
-let tdm4 = tdm4*(tdm4-(ac1.v(o4p)-ac1.v(o4n)))/((ac1.v(i4p)-ac1.v(i4n))*(ac2.v(o4p)-ac2.v(o4n))-tdm4*tdm4)
-let tcm4 = ac2.v(xo4.ctrl)
-let tcm4 = tcm4*(tcm4-(ac1.v(o4p)+ac1.v(o4n))/2)/(ac1.v(xo4.ctrl)*(ac2.v(o4p)+ac2.v(o4n))/2-tcm4*tcm4)
-let tdm5 = ac2.v(i5p)-ac2.v(i5n)
-let tdm5 = tdm5*(tdm5-(ac1.v(o5p)-ac1.v(o5n)))/((ac1.v(i5p)-ac1.v(i5n))*(ac2.v(o5p)-ac2.v(o5n))-tdm5*tdm5)
-let tcm5 = ac2.v(xo5.ctrl)
-let tcm5 = tcm5*(tcm5-(ac1.v(o5p)+ac1.v(o5n))/2)/(ac1.v(xo5.ctrl)*(ac2.v(o5p)+ac2.v(o5n))/2-tcm5*tcm5)
+  * a failed measure keeps the previous loop's value, so each is cleared first
+  let f_dm = -1
+  let f_cm = -1
+  meas ac f_dm when mag_dm=0 fall=1
+  meas ac f_cm when mag_cm=0 fall=1
+  if f_dm > 0
+    meas ac p_dm find ph_dm at=f_dm
+    let pm_dm = 180+p_dm
+  else
+    let pm_dm = -180
+    echo "stb: int{$int} in phase {$phase} has no differential unity-gain crossing"
+  end
+  if f_cm > 0
+    meas ac p_cm find ph_cm at=f_cm
+    let pm_cm = 180+p_cm
+  else
+    let pm_cm = -180
+    echo "stb: int{$int} in phase {$phase} has no common-mode unity-gain crossing"
+  end
+  let fu_dm = f_dm/1e6
+  let fu_cm = f_cm/1e6
+  echo "pm_dm_int{$int}_ph{$phase}_deg = $&pm_dm"
+  echo "fu_dm_int{$int}_ph{$phase}_mhz = $&fu_dm"
+  echo "pm_cm_int{$int}_ph{$phase}_deg = $&pm_cm"
+  echo "fu_cm_int{$int}_ph{$phase}_mhz = $&fu_cm"
+  if pm_dm < pdm
+    let pdm = pm_dm
+  end
+  if pm_cm < pcm
+    let pcm = pm_cm
+  end
+end
+end
 
-* phase margin of each loop at its unity-gain frequency
-let mag_dm1 = db(tdm1)
-let ph_dm1 = 180/pi*cph(tdm1)
-meas ac f_dm1 when mag_dm1=0 fall=1
-meas ac p_dm1 find ph_dm1 at=f_dm1
-let pm_dm1 = 180+p_dm1
-let fu_dm1 = f_dm1/1e6
-echo "pm_dm_int1_deg = $&pm_dm1"
-echo "fu_dm_int1_mhz = $&fu_dm1"
-let mag_cm1 = db(tcm1)
-let ph_cm1 = 180/pi*cph(tcm1)
-meas ac f_cm1 when mag_cm1=0 fall=1
-meas ac p_cm1 find ph_cm1 at=f_cm1
-let pm_cm1 = 180+p_cm1
-let fu_cm1 = f_cm1/1e6
-echo "pm_cm_int1_deg = $&pm_cm1"
-echo "fu_cm_int1_mhz = $&fu_cm1"
-let mag_dm2 = db(tdm2)
-let ph_dm2 = 180/pi*cph(tdm2)
-meas ac f_dm2 when mag_dm2=0 fall=1
-meas ac p_dm2 find ph_dm2 at=f_dm2
-let pm_dm2 = 180+p_dm2
-let fu_dm2 = f_dm2/1e6
-echo "pm_dm_int2_deg = $&pm_dm2"
-echo "fu_dm_int2_mhz = $&fu_dm2"
-let mag_cm2 = db(tcm2)
-let ph_cm2 = 180/pi*cph(tcm2)
-meas ac f_cm2 when mag_cm2=0 fall=1
-meas ac p_cm2 find ph_cm2 at=f_cm2
-let pm_cm2 = 180+p_cm2
-let fu_cm2 = f_cm2/1e6
-echo "pm_cm_int2_deg = $&pm_cm2"
-echo "fu_cm_int2_mhz = $&fu_cm2"
-let mag_dm3 = db(tdm3)
-let ph_dm3 = 180/pi*cph(tdm3)
-meas ac f_dm3 when mag_dm3=0 fall=1
-meas ac p_dm3 find ph_dm3 at=f_dm3
-let pm_dm3 = 180+p_dm3
-let fu_dm3 = f_dm3/1e6
-echo "pm_dm_int3_deg = $&pm_dm3"
-echo "fu_dm_int3_mhz = $&fu_dm3"
-let mag_cm3 = db(tcm3)
-let ph_cm3 = 180/pi*cph(tcm3)
-meas ac f_cm3 when mag_cm3=0 fall=1
-meas ac p_cm3 find ph_cm3 at=f_cm3
-let pm_cm3 = 180+p_cm3
-let fu_cm3 = f_cm3/1e6
-echo "pm_cm_int3_deg = $&pm_cm3"
-echo "fu_cm_int3_mhz = $&fu_cm3"
-let mag_dm4 = db(tdm4)
-let ph_dm4 = 180/pi*cph(tdm4)
-meas ac f_dm4 when mag_dm4=0 fall=1
-meas ac p_dm4 find ph_dm4 at=f_dm4
-let pm_dm4 = 180+p_dm4
-let fu_dm4 = f_dm4/1e6
-echo "pm_dm_int4_deg = $&pm_dm4"
-echo "fu_dm_int4_mhz = $&fu_dm4"
-let mag_cm4 = db(tcm4)
-let ph_cm4 = 180/pi*cph(tcm4)
-meas ac f_cm4 when mag_cm4=0 fall=1
-meas ac p_cm4 find ph_cm4 at=f_cm4
-let pm_cm4 = 180+p_cm4
-let fu_cm4 = f_cm4/1e6
-echo "pm_cm_int4_deg = $&pm_cm4"
-echo "fu_cm_int4_mhz = $&fu_cm4"
-let mag_dm5 = db(tdm5)
-let ph_dm5 = 180/pi*cph(tdm5)
-meas ac f_dm5 when mag_dm5=0 fall=1
-meas ac p_dm5 find ph_dm5 at=f_dm5
-let pm_dm5 = 180+p_dm5
-let fu_dm5 = f_dm5/1e6
-echo "pm_dm_int5_deg = $&pm_dm5"
-echo "fu_dm_int5_mhz = $&fu_dm5"
-let mag_cm5 = db(tcm5)
-let ph_cm5 = 180/pi*cph(tcm5)
-meas ac f_cm5 when mag_cm5=0 fall=1
-meas ac p_cm5 find ph_cm5 at=f_cm5
-let pm_cm5 = 180+p_cm5
-let fu_cm5 = f_cm5/1e6
-echo "pm_cm_int5_deg = $&pm_cm5"
-echo "fu_cm_int5_mhz = $&fu_cm5"
-
-* least over the five
-let pdm = pm_dm1
-let pcm = pm_cm1
-if pm_dm2 < pdm
-  let pdm = pm_dm2
-end
-if pm_cm2 < pcm
-  let pcm = pm_cm2
-end
-if pm_dm3 < pdm
-  let pdm = pm_dm3
-end
-if pm_cm3 < pcm
-  let pcm = pm_cm3
-end
-if pm_dm4 < pdm
-  let pdm = pm_dm4
-end
-if pm_cm4 < pcm
-  let pcm = pm_cm4
-end
-if pm_dm5 < pdm
-  let pdm = pm_dm5
-end
-if pm_cm5 < pcm
-  let pcm = pm_cm5
+if $nobias = 1
+  echo "stb: a bias cell did not start or had not settled; every margin fails"
+  let pdm = -180
+  let pcm = -180
 end
 echo "pm_dm_min_deg = $&pdm"
 echo "pm_cm_min_deg = $&pcm"

@@ -57,6 +57,10 @@ let rtg = max(max(r1, r2), r3)
 let rtgv = max(max(r4, r5), r6)
 echo "ron_tg_max_ohm = $&rtg"
 echo "ron_tgv_max_ohm = $&rtgv"
+
+* h5's 5.1 pF through two virtual-ground switches in series, at 0.9 V
+let rc_h5 = 2*r5*5.1p*1e9
+echo "rc_tgv_h5_ns = $&rc_h5"
 tran 0.1n 400n
 meas tran t01 when v(sc)=1.1499 cross=1
 let settle = (t01 - 10n)/1n

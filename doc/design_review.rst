@@ -93,3 +93,78 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
      - Every whole-filter bench loads each output with 2 pF reset to vcm in clk1 and connected
        through a transmission gate in clk2; the design script books 2 pF x V on int5 in phase 2.
      - Every whole-filter bench (run).
+   * - P1
+     - PCC as first built supplies no net charge and slows settling: -3.8 dB at tt.
+     - high
+     - PCC in its switched form: each capacitor has one plate on vcm, the other charged from its
+       source in one phase and connected to its integrator's output only in the phase whose
+       charge it supplies. int2 has one capacitor for each phase.
+     - Design script charge table (run); hiq section deck `make hiqsection` (run at tt); pcc bench
+       (run; figures in the README's table).
+   * - P2
+     - The bias cell's outputs are not copies of its reference unit (3.58 uA for 4 at tt).
+     - high
+     - The reference branch is five W 1 / L 8 units and each output a count of the same units,
+       read from design/currents.json.
+     - Row bias_output_error at every corner and at ff, 1.7 V, -40 and 85 C (biasout bench, run);
+       crossings run (run, doc/crossings.md).
+   * - P3
+     - An ideal 4 uA source biases the block benches and the model's decks.
+     - medium
+     - The model's decks and the ota_gain bench take the bias cell's output-mirror gate voltage
+       from a transient of the bias cell and bias the OTA through copies of its output devices.
+       The stability bench still takes its currents from sources set to the bias cell's
+       nominal output, because its ac analysis has no clock for the switched-capacitor bias.
+     - Model bench (run); ota_gain bench at the crossings (run); stb bench (not yet biased from
+       the bias cell).
+   * - P4
+     - The virtual-ground switches are too resistive at ss_cold (8.8 kohm).
+     - high
+     - tgv is nfet_01v8_lvt W 3 and pfet_01v8_lvt W 6 um, 2.57 kohm at ss_cold.
+     - Row tgv_settling (tg bench, run at the crossings: 26.3 ns at ss_cold against 38 ns); gain
+       bench at ss_cold and in the mismatch run (signoff run).
+   * - P5
+     - In power-down the outputs are driven, while the documents said they float.
+     - medium
+     - The outputs sit at vcm through the reset switches in power-down; the README and datasheet
+       say so.
+     - Rows pd_output_cm and pd_output_dm (pd bench, run).
+   * - P6
+     - The PCC equation leaves out the charge C_P takes from the output's level.
+     - high
+     - The design script sizes each capacitor by the per-phase charge balance with the whole
+       output and prints each site's best residue against the same circuit without it.
+     - Design script (run: int2 29% in phase 1 and 25% in phase 2, int1 99%, int4 96%).
+   * - P7
+     - The filter input cannot stand in for int1 and int3 as a PCC source.
+     - high
+     - Sources as in the thesis: the input for int1, int1 for int2, int3 for int4.
+     - Design script charge table at 1, 10, 20, 30, 36 kHz and 72 + 80 kHz (run); stop bench
+       (signoff run).
+   * - P8
+     - Currents set by HD3 alone, while flatness already fails at ss_cold.
+     - high
+     - Each current is the largest of the HD3, flatness and charge-table needs.
+     - Gain bench at every corner (signoff run).
+   * - P9
+     - Currents chosen by a model 6.7 dB off, on a coarse sweep of two corners.
+     - high
+     - Currents chosen on transistors by `make biassweep`, in steps of one unit (0.2 uA).
+     - `make biassweep` (run at the corners listed in doc/studies.md); hd3 rows (signoff run).
+   * - P10
+     - int3 and int5 cannot settle without slewing at any current.
+     - medium
+     - int3 and int5 keep currents set by their end-of-phase residue at ss_cold.
+     - hiq section deck (run at tt); hd3 rows (signoff run).
+   * - P11
+     - The stability bench matches neither phase and leaves out PCC loads.
+     - low
+     - One loop a phase with that phase's loads, PCC included, typed out from design/units.json
+       by benches/stbloads.py.
+     - stb bench (run at tt and ss_cold: least margins 87.6 deg differential, 89.5 deg common
+       mode).
+   * - P12
+     - The sign-off run leaves no room for the extracted core.
+     - high
+     - The KLU solver (1.25 times as fast); the pcc bench's two builds run at once.
+     - CI wall time, printed by .ci/run (signoff run).

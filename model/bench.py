@@ -1,11 +1,13 @@
-"""model bench: simulates the OTA at this corner, reads the model's
-parameters from those runs, and prints the model's figures.
+"""model bench: simulates the bias cell, the OTA at each integrator's
+current and the switches at this corner, reads the model's parameters
+from those runs, and prints the model's figures.
 
-Runs under signoff as a command bench with cell = ["ota", "tg", "tgv"]:
+Runs under signoff as a command bench with cell = ["ota", "tg", "tgv", "bias"]:
 every deck includes $SIGNOFF_HEADER (models, temperature, vdd) and
 $SIGNOFF_NETLIST (those cells), runs in $SIGNOFF_DIR, and the bench starts
 in the project's root.
 """
+import json
 import os
 import subprocess
 import sys
@@ -17,14 +19,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.spectrum import MeasurementError, harmonic_dbc, tone  # noqa: E402
-from model import noise  # noqa: E402
-from model.filter import INTEGRATORS, Filter, read_units  # noqa: E402
+from model import decks, noise  # noqa: E402
+from model.filter import Filter, read_units  # noqa: E402
 from model.filter import tone as input_tone  # noqa: E402
-from model.params import (ParameterError, Parameters, columns, gain_points, load,  # noqa: E402
-                          log_errors, log_figures, mim_sigma)
+from model.params import (INTEGRATORS, Ota, ParameterError, Parameters, check_ota, columns,  # noqa: E402
+                          gain_points, load, log_errors, log_figures, mim_sigma)
 
-DECKS = ("ota_transfer", "ota_gain", "switch_r")
 PARALLEL = 2
+CURRENTS = ROOT / "design" / "currents.json"
+# the copies must carry the bias cell's own output current
+COPY_TOLERANCE = 0.02
 
 # the hd3 bench's record: 10 kHz, 0.25 V peak a side, output at the end of phase 2
 # of periods 201 to 320 (two cycles, after 335 us)
@@ -35,20 +39,21 @@ SAMPLES = 120
 CYCLES = 2
 
 
-def compose(name, header, netlist):
+def plain_deck(name, header, netlist):
     lines = (ROOT / "model" / f"{name}.sp").read_text().splitlines()
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def simulate(header, netlist, work):
-    """Runs the block decks, two at a time, and returns their logs."""
+def run_decks(decks, work):
+    """Runs the decks ({name: text}), two at a time, and returns their logs."""
     logs = {}
-    for first in range(0, len(DECKS), PARALLEL):
+    names = list(decks)
+    for first in range(0, len(names), PARALLEL):
         runs = {}
-        for name in DECKS[first:first + PARALLEL]:
+        for name in names[first:first + PARALLEL]:
             folder = work / name
             folder.mkdir(parents=True, exist_ok=True)
-            (folder / "deck.sp").write_text(compose(name, header, netlist))
+            (folder / "deck.sp").write_text(decks[name])
             log = open(folder / "run.log", "w")
             runs[name] = (subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                            stderr=subprocess.STDOUT), log)
@@ -64,18 +69,88 @@ def simulate(header, netlist, work):
     return logs
 
 
-def parameters(logs, work, temp_c, pdk_root, unit):
-    figures = log_figures(logs["ota_transfer"], ("idd_ua", "gm_s", "cin_f", "cunit_f"))
-    transfer = columns(work / "ota_transfer" / "transfer.txt", 2, rows_least=20)
-    switches = log_figures(logs["switch_r"], ("r_tg_ohm", "r_tgv_ohm"))
-    vod, gain = gain_points(logs["ota_gain"])
-    spectrum = columns(work / "ota_gain" / "noise.txt", 2, rows_least=20)
-    p = Parameters(gm_s=figures["gm_s"], cin_f=figures["cin_f"], idd_ua=figures["idd_ua"],
-                   unit_f=figures["cunit_f"], temp_c=temp_c,
+def planned_units(path=CURRENTS):
+    """Each integrator's bias units from design/currents.json, or None
+    where the file is absent."""
+    if not path.exists():
+        return None
+    try:
+        data = json.loads(path.read_text())
+        table = data["units"]
+        return {node: float(table[node]) for node in INTEGRATORS}
+    except (OSError, ValueError, KeyError, TypeError) as err:
+        raise ParameterError(f"{path}: {err!r}") from None
+
+
+def bias_cell(netlist):
+    """The bias cell's output branches, their held gates, its reference unit
+    and each output's size in units, checked against design/currents.json."""
+    devices = decks.bias_devices(netlist)
+    branches = decks.branches(devices)
+    gates = sorted({g for _, gs in branches.values() for g in gs if g not in decks.TIED})
+    unit, counts = decks.unit_device(devices, branches)
+    planned = planned_units()
+    if planned is not None:
+        for node in INTEGRATORS:
+            if abs(planned[node] - counts[node]) > 1e-6:
+                raise ParameterError(f"{CURRENTS.name} gives {node} {planned[node]:g} units, the bias "
+                                     f"cell's output has {counts[node]:g}")
+    return branches, gates, unit, counts
+
+
+def ota_of(logs, work, tag):
+    """One OTA's parameters from the two OTA decks."""
+    figures = log_figures(logs["ota_transfer"], tuple(f"{k}_{tag}" for k in ("idd_ua", "ib_ua", "gm_s", "cin_f")))
+    transfer = columns(work / "ota_transfer" / f"transfer_{tag}.txt", 2, rows_least=20)
+    vod, gain = gain_points(logs["ota_gain"], tag)
+    spectrum = columns(work / "ota_gain" / f"noise_{tag}.txt", 2, rows_least=20)
+    return check_ota(Ota(gm_s=figures[f"gm_s_{tag}"], cin_f=figures[f"cin_f_{tag}"],
+                         idd_ua=figures[f"idd_ua_{tag}"], ib_ua=figures[f"ib_ua_{tag}"],
+                         vid_v=transfer[:, 0], iout_a=transfer[:, 1], vod_v=vod, gain_db=gain,
+                         freq_hz=spectrum[:, 0], psd_v2_hz=spectrum[:, 1] ** 2), tag)
+
+
+def ota_runs(header, netlist, work, biases, voltages):
+    """OTA parameters for each entry of biases ({tag: lines of its bias copy})."""
+    logs = run_decks({"ota_transfer": decks.ota_dc_deck(header, netlist, biases, voltages),
+                      "ota_gain": decks.ota_gain_deck(header, netlist, biases, voltages)}, work)
+    return {tag: ota_of(logs, work, tag) for tag in biases}
+
+
+def measure(header, netlist, work, temp_c, pdk_root, unit):
+    """Runs the block decks at this corner and returns the model's
+    parameters, also written to work/params.json."""
+    branches, gates, _, counts = bias_cell(netlist)
+    logs = run_decks({"bias_op": decks.bias_deck(header, netlist, gates),
+                      "switch_r": plain_deck("switch_r", header, netlist)}, work)
+    currents, voltages = decks.bias_figures(log_figures(logs["bias_op"], decks.bias_names(gates)), gates)
+
+    # one ota run per distinct output branch
+    biases, tag_of = {}, {}
+    for node in INTEGRATORS:
+        branch, branch_gates = branches[node]
+        port = decks.OUTPUTS[node]
+        signature = [line.split(None, 1)[1] for line in decks.copy_branch(branch, branch_gates, port, "t", "b")]
+        for tag, seen in biases.items():
+            if seen[1] == signature:
+                tag_of[node] = tag
+                break
+        else:
+            biases[node] = (decks.copy_branch(branch, branch_gates, port, node, f"b_{node}"), signature)
+            tag_of[node] = node
+    otas = ota_runs(header, netlist, work, {tag: lines for tag, (lines, _) in biases.items()}, voltages)
+    for node in INTEGRATORS:
+        copied = otas[tag_of[node]].ib_ua
+        if abs(copied - currents[node]) > COPY_TOLERANCE * currents[node]:
+            raise ParameterError(f"the copy of {node}'s bias output carries {copied:.4g} uA, "
+                                 f"the bias cell {currents[node]:.4g} uA")
+
+    figures = log_figures(logs["switch_r"], ("r_tg_ohm", "r_tgv_ohm", "cunit_f"))
+    p = Parameters(unit_f=figures["cunit_f"], temp_c=temp_c,
                    mim_sigma=mim_sigma(pdk_root, unit["w_um"], unit["l_um"]),
-                   vid_v=transfer[:, 0], iout_a=transfer[:, 1], vod_v=vod, gain_db=gain,
-                   freq_hz=spectrum[:, 0], psd_v2_hz=spectrum[:, 1] ** 2,
-                   r_tg_ohm=switches["r_tg_ohm"], r_tgv_ohm=switches["r_tgv_ohm"])
+                   ota={node: otas[tag_of[node]] for node in INTEGRATORS},
+                   r_tg_ohm=figures["r_tg_ohm"], r_tgv_ohm=figures["r_tgv_ohm"],
+                   bias={"gates": voltages, "ib_ua": currents, "units": counts})
     path = work / "params.json"
     path.write_text(p.to_json())
     return load(path)
@@ -105,31 +180,34 @@ def main():
         for path in (header, netlist):
             if not path.is_file():
                 raise ParameterError(f"no file at {path}")
-        units = read_units()
-        logs = simulate(header, netlist, work)
-        p = parameters(logs, work, temp_c, pdk_root, units["unit"])
+        # an optional argument names another units file (a test case)
+        units = read_units(*sys.argv[1:2])
+        p = measure(header, netlist, work, temp_c, pdk_root, units["unit"])
         start = time.time()
         model = Filter(units, p)
         hd3_pcc, fundamental, _ = hd3(model)
         hd3_nopcc, _, _ = hd3(Filter(units, p, pcc=False))
         total, per = noise.estimate(model)
         elapsed = time.time() - start
-        taus = {ph: model.phases[ph].time_constants(2 * p.gm_s) for ph in (1, 2)}
+        taus = {ph: model.phases[ph].time_constants(2 * model.amps.gm_s) for ph in (1, 2)}
     except (ParameterError, MeasurementError, ValueError, OSError) as err:
         print(f"model/bench.py: {err}", file=sys.stderr)
         return 1
+    otas = [p.ota[node] for node in INTEGRATORS]
+    # the ota figures are the weakest of the five
     figures = {
         "noise_uvrms": 1e6 * total,
         "hd3_dbc": hd3_pcc,
         "hd3_nopcc_dbc": hd3_nopcc,
         "fundamental_mv": 1e3 * fundamental,
-        "ota_gm_us": 1e6 * p.gm_s,
-        "ota_slew_ua": 1e6 * p.slew_a,
-        "ota_a0_db": float(np.interp(0.0, p.vod_v, p.gain_db)),
-        "ota_a_swing_db": float(p.gain_db[np.abs(p.vod_v) <= 0.5 + 1e-6].min()),
-        "ota_idd_ua": p.idd_ua,
-        "ota_cin_ff": 1e15 * p.cin_f,
-        "ota_noise_nv_rthz": 1e9 * np.sqrt(p.white_psd()),
+        "ota_gm_us": 1e6 * min(o.gm_s for o in otas),
+        "ota_slew_ua": 1e6 * min(o.slew_a for o in otas),
+        "ota_a0_db": min(float(np.interp(0.0, o.vod_v, o.gain_db)) for o in otas),
+        "ota_a_swing_db": min(float(o.gain_db[np.abs(o.vod_v) <= 0.5 + 1e-6].min()) for o in otas),
+        "ota_idd_ua": max(o.idd_ua for o in otas),
+        "otas_idd_ua": sum(o.idd_ua for o in otas),
+        "ota_cin_ff": 1e15 * max(o.cin_f for o in otas),
+        "ota_noise_nv_rthz": 1e9 * np.sqrt(max(o.white_psd() for o in otas)),
         "unit_ff": 1e15 * p.unit_f,
         "r_tg_kohm": 1e-3 * p.r_tg_ohm,
         "r_tgv_kohm": 1e-3 * p.r_tgv_ohm,
@@ -137,6 +215,10 @@ def main():
     }
     for node in INTEGRATORS:
         ktc, ota = per[node]
+        figures[f"ib_{node}_ua"] = p.bias["ib_ua"][node]
+        figures[f"units_{node}"] = p.bias["units"][node]
+        figures[f"slew_{node}_ua"] = 1e6 * p.ota[node].slew_a
+        figures[f"gm_{node}_us"] = 1e6 * p.ota[node].gm_s
         figures[f"noise_{node}_ktc_uvrms"] = 1e6 * ktc
         figures[f"noise_{node}_ota_uvrms"] = 1e6 * ota
         i = INTEGRATORS.index(node)

@@ -52,12 +52,47 @@ class Capacitor:
     switches: dict = field(default_factory=dict)
 
 
+PCC_KEYS = ("name", "node", "source", "sign", "units", "on_phase")
+
+
 def read_units(path=ROOT / "design" / "units.json"):
     data = json.loads(Path(path).read_text())
     for key in ("unit", "integrators", "branches", "pcc"):
         if key not in data:
             raise ValueError(f"{path}: no {key}")
     return data
+
+
+def pcc_entry(entry):
+    """A PCC branch in its switched form; the toggling form that kept the
+    capacitor on the output (keys far, driven_phase) is refused."""
+    name = entry.get("name", "?")
+    if "far" in entry or "driven_phase" in entry:
+        raise ValueError(f"pcc entry {name}: keys far and driven_phase describe the toggling form; "
+                         "the model takes the switched form with keys " + ", ".join(PCC_KEYS))
+    missing = [key for key in PCC_KEYS if key not in entry]
+    if missing:
+        raise ValueError(f"pcc entry {name}: no " + ", ".join(missing))
+    if entry["on_phase"] not in (1, 2):
+        raise ValueError(f"pcc entry {name}: on_phase {entry['on_phase']!r} is neither 1 nor 2")
+    if entry["sign"] not in (1, -1):
+        raise ValueError(f"pcc entry {name}: sign {entry['sign']!r} is neither 1 nor -1")
+    if entry["source"] != "x" and entry["source"] not in INTEGRATORS:
+        raise ValueError(f"pcc entry {name}: unknown source {entry['source']!r}")
+    if entry["node"] not in INTEGRATORS:
+        raise ValueError(f"pcc entry {name}: unknown node {entry['node']!r}")
+    if not (isinstance(entry["units"], int) and entry["units"] > 0):
+        raise ValueError(f"pcc entry {name}: units {entry['units']!r} is not a positive count")
+    return entry
+
+
+def pcc_plates(entry):
+    """Plates of a switched PCC capacitor: plate b stays on vcm; plate a is on
+    its source (the other half for sign -1) in the charge phase and on the
+    integrator's output in the on-phase."""
+    on = entry["on_phase"]
+    return {3 - on: ((_source(entry["source"]), entry["sign"]), GROUND),
+            on: ((f"out_{entry['node']}", 1), GROUND)}
 
 
 def _source(name):
@@ -105,8 +140,11 @@ def draw(units, unit_f, sigma, rng):
 
 
 def capacitors(units, unit_f, sigma=0.0, seed=None, pcc=True, cin_f=0.0, parasitics=True):
-    """Every capacitor of the half circuit with its plates in each phase."""
+    """Every capacitor of the half circuit with its plates in each phase;
+    cin_f is the OTA input capacitance, one for all or one per integrator."""
     rng = np.random.default_rng(seed) if seed is not None else None
+    cin = np.broadcast_to(np.asarray(cin_f, float), (len(INTEGRATORS),))
+    entries = [pcc_entry(p) for p in units["pcc"]]
     caps = []
 
     def add(name, farad, plates, is_pcc=False, top_share=TOP_SHARE, bottom_share=BOTTOM_SHARE, switches=None):
@@ -126,7 +164,7 @@ def capacitors(units, unit_f, sigma=0.0, seed=None, pcc=True, cin_f=0.0, parasit
             top_share=TOP_SHARE, bottom_share=BOTTOM_SHARE)
         always = {ph: ((f"out_{node}", 1), GROUND) for ph in (1, 2)}
         caps.append(Capacitor(f"load_{node}", OUTPUT_LOAD_F, always))
-        caps.append(Capacitor(f"vgpar_{node}", VG_WIRE_F + cin_f,
+        caps.append(Capacitor(f"vgpar_{node}", VG_WIRE_F + cin[INTEGRATORS.index(node)],
                               {ph: ((f"vg_{node}", 1), GROUND) for ph in (1, 2)}))
     caps.append(Capacitor("adc", ADC_SAMPLE_F, {1: (GROUND, GROUND), 2: (("out_int5", 1), GROUND)},
                           switches={1: ("tg",), 2: ("tg",)}))
@@ -135,14 +173,18 @@ def capacitors(units, unit_f, sigma=0.0, seed=None, pcc=True, cin_f=0.0, parasit
         add(b["name"], c, branch_plates(b["kind"], b["source"], b["dest"], b["sign"]),
             switches=branch_switches(b["kind"]))
     if pcc:
-        for p in units["pcc"]:
+        for p in entries:
             c = draw(p["units"], unit_f, sigma, rng)
-            driven = p["driven_phase"]
-            far = (_source(p["far"]), p["sign"])
-            out = (f"out_{p['node']}", 1)
-            # bank top on the output, bottom on the far plate
-            add(p["name"], c, {driven: (far, out), 3 - driven: (GROUND, out)}, True,
+            # bank top on the switched plate, bottom on vcm (netlist/*.spice)
+            add(p["name"], c, pcc_plates(p), True, top_share=BOTTOM_SHARE, bottom_share=TOP_SHARE,
                 switches={1: ("tg",), 2: ("tg",)})
+    for cap in caps:
+        # the input is held at its phase-1 sample, which is what every branch on x takes:
+        # a plate on x in phase 2 would see the input move, which the model does not carry
+        if any(net == "x" for net, _ in cap.plates[2]):
+            raise ValueError(f"{cap.name}: a plate on the input in phase 2; the model holds the input "
+                             "only in phase 1, so a branch or PCC capacitor charged from it must take "
+                             "it in phase 1")
     return caps
 
 
@@ -213,14 +255,16 @@ class Phase:
 
     def time_constants(self, gm_half):
         """Linear settling time constant of each integrator alone, with
-        ideal switches."""
-        return 1.0 / (gm_half * np.diag(self.s_vg_closed))
+        ideal switches; gm_half one for all or one per integrator."""
+        return 1.0 / (np.asarray(gm_half, float) * np.diag(self.s_vg_closed))
 
     def stepper(self, gm_half, h):
         """Exact step of the linear part over h and h/2, for the state
         y = (net charges, switched capacitors' charges):
-        y' = A y + c x + B r, r the OTA current beyond -gm_half vg."""
-        key = (gm_half, h)
+        y' = A y + c x + B r, r the OTA current beyond -gm_half vg;
+        gm_half one per integrator."""
+        gm_half = np.broadcast_to(np.asarray(gm_half, float), (len(INTEGRATORS),))
+        key = (tuple(gm_half), h)
         if key in self._stepper:
             return self._stepper[key]
         e = self.incidence[self.switched]
@@ -232,12 +276,13 @@ class Phase:
         pick_vg[np.arange(len(INTEGRATORS)), self.vg] = 1.0
         em = e @ self.k_inv
         a = np.zeros((nets + ns, nets + ns))
-        a[:nets, :nets] = -e.T @ (g[:, None] * em) - gm_half * self.b @ pick_vg @ self.k_inv
+        gm_b = self.b * gm_half
+        a[:nets, :nets] = -e.T @ (g[:, None] * em) - gm_b @ pick_vg @ self.k_inv
         a[:nets, nets:] = e.T * (g / cs)
         a[nets:, :nets] = g[:, None] * em
         a[nets:, nets:] = -np.diag(g / cs)
         drive = g * (xs - e @ self.m)
-        c = np.concatenate([-e.T @ drive + gm_half * self.b @ (pick_vg @ self.m), drive])
+        c = np.concatenate([-e.T @ drive + gm_b @ (pick_vg @ self.m), drive])
         b = np.vstack([self.b, np.zeros((ns, len(INTEGRATORS)))])
         steps = []
         for span in (h, h / 2):
@@ -260,7 +305,8 @@ class Filter:
         self.ideal = ideal or params is None
         unit_f = units["unit"]["farad"] if self.ideal else params.unit_f
         sigma = 0.0 if self.ideal else params.mim_sigma
-        cin = 0.0 if self.ideal else params.cin_f
+        self.amps = None if self.ideal else params.amplifiers()
+        cin = 0.0 if self.ideal else self.amps.cin_f
         self.caps = capacitors(units, unit_f, sigma, None if self.ideal else seed, pcc, cin, parasitics)
         nets = [f"{kind}_{n}" for n in INTEGRATORS for kind in ("vg", "out")]
         for cap in self.caps:
@@ -278,9 +324,8 @@ class Filter:
         self.dt = PHASE_S / self.steps
 
     def current(self, vg, out):
-        p = self.params
-        vid = -2.0 * (vg + p.output_error(out))
-        return np.interp(vid, p.vid_v, p.iout_a)
+        vid = -2.0 * (vg + self.amps.output_error(out))
+        return self.amps.current(vid)
 
     def settle(self, phase, v0):
         """Charge each amplifier supplies through the phase, ideal switches."""
@@ -307,7 +352,7 @@ class Filter:
         """Net voltages and switched charges at the end of the phase, with
         switch resistance: exponential midpoint steps."""
         ph = self.phases[phase]
-        gm = self.params.gm_s
+        gm = self.amps.gm_s
         (phi, gc, gb), (phi2, gc2, gb2) = ph.stepper(2 * gm, self.dt)
         nets = len(self.nets)
         rows_vg, rows_out = ph.k_inv[ph.vg], ph.k_inv[ph.out]

@@ -51,12 +51,13 @@ def estimate(model, freqs=None):
     net = model.network()
     kt = BOLTZMANN * (273.15 + p.temp_c)
     caps = {cap.name: cap.farad for cap in model.caps}
-    gm_half = 2 * p.gm_s
-    white = p.white_psd()
-    excess = np.clip(np.interp(freqs, p.freq_hz, p.psd_v2_hz) - white, 0, None)
+    gm_half = 2 * model.amps.gm_s
     per = {}
     total = 0.0
     for node in INTEGRATORS:
+        ota_k = p.ota[node]
+        white = ota_k.white_psd()
+        excess = np.clip(np.interp(freqs, ota_k.freq_hz, ota_k.psd_v2_hz) - white, 0, None)
         ktc = 0.0
         ota = 0.0
         for phase in (1, 2):

@@ -1,4 +1,4 @@
-on resistance of the signal-side and virtual-ground-side switches at vcm
+on resistance of the signal-side and virtual-ground-side switches at vcm, and one mim unit
 vdd vdd 0 {vdd}
 vss vss 0 0
 vck ck 0 {vdd}
@@ -13,6 +13,10 @@ vvg c lev 0.001
 vvgb d lev 0
 xvg c d ck ckb vdd vss tgv
 
+* one capacitor unit at this corner
+vunit unit 0 dc 0 ac 1
+xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 .control
 set num_threads=1
 op
@@ -20,5 +24,8 @@ let rtg = -0.001/i(vsig)
 let rtgv = -0.001/i(vvg)
 echo "r_tg_ohm = $&rtg"
 echo "r_tgv_ohm = $&rtgv"
+ac lin 1 1meg 1meg
+let cunit = abs(imag(i(vunit)))/(2*pi*1e6)
+echo "cunit_f = $&cunit"
 .endc
 .end

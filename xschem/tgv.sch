@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {1 / 0.35: small, low injection at 0.9 V; ron < 9 k at ss_cold} 460 -210 0 0 0.2 0.2 {}
-T {2 / 0.35: pfet twice nfet for flat ron} 460 -330 0 0 0.2 0.2 {}
+T {3 / 0.35: 2.6 k at 0.9 V and ss_cold, so two in series with 5.1 pF settle in 26 ns; injection grows with W, so no wider} 460 -210 0 0 0.2 0.2 {}
+T {6 / 0.35: pfet twice nfet for flat ron} 460 -330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 120 -360 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} 120 -330 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} 120 -280 0 0 {name=p3 lab=ck}
@@ -14,7 +14,7 @@ C {devices/iopin.sym} 120 -200 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 120 -170 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M1
 L=0.35
-W=1
+W=3
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 420 -170 0 1 {name=l3 lab=b}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -320 0 0 {name=M2
 L=0.35
-W=2
+W=6
 nf=1
 mult=1
 model=pfet_01v8_lvt

@@ -1,0 +1,66 @@
+hiqsection: sec1 and the high-q biquad with loq's input branches as int3's load, 10 kHz 1 Vpp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include build/xschem/ota.spice
+.include build/xschem/tg.spice
+.include build/xschem/tgv.spice
+.include build/xschem/clkgen.spice
+.include build/xschem/bias.spice
+.include build/seq/seq.spice
+.include netlist/capbanks.spice
+.include netlist/branches.spice
+.include netlist/sec1.spice
+.include netlist/hiq.spice
+.include benches/common.spice
+
+* the top cell's control and the first two sections, in the top cell's place so that the
+* surroundings of common.spice drive it; outp and outn are left open, int3's output is o3,
+* and int4's and int5's virtual grounds sit at vcm, as their amplifiers hold them
+.subckt blellipticfilter vdd vss inp inn outp outn vcm clk1 clk2 en ready
+xseq clk1 en bias_en int_rst clk_en ready vdd vss seq
+xrstb int_rst vss vss vdd vdd int_rstb sky130_fd_sc_hd__inv_2
+xclk vdd vss clk1 clk2 clk_en p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
+xbias vdd vss bias_en clk1 clk2 ib1 ib2 ib3 ib4 ib5 bias
+xs1 vdd vss inp inn o1p o1n vcm ib1 p1 p1b p1e p1eb p2 p2b p2e p2eb int_rst int_rstb sec1
+xhq vdd vss o1p o1n o3p o3n vcm ib2 ib3 p1 p1b p1e p1eb p2 p2b p2e p2eb int_rst int_rstb hiq
+* the ib diodes of int4's and int5's amplifiers
+xib4 ib4 ib4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xib5 ib5 ib5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* loq's readers of int3: l1 into int4, l3 into int5
+xl1 o3p o3n l1_bp l1_bn l1_tp l1_tn vcm vcm vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss br_d
+xl1p l1_tp l1_bp vss cb_l1
+xl1n l1_tn l1_bn vss cb_l1
+xl3p vcm o3p vss cb_l3
+xl3n vcm o3n vss cb_l3
+
+* pcc_int4_p1 charges from int3
+xpcc4 o3n o3p vcm vcm pcc4_p pcc4_n p2 p2b p1 p1b vdd vss br_p
+xpcc4p pcc4_p vcm vss cb_pcc_int4_p1
+xpcc4n pcc4_n vcm vss cb_pcc_int4_p1
+
+cwp1 p1 vss 200f
+cwp1b p1b vss 200f
+cwp2 p2 vss 200f
+cwp2b p2b vss 200f
+cwp1e p1e vss 150f
+cwp1eb p1eb vss 150f
+cwp2e p2e vss 150f
+cwp2eb p2eb vss 150f
+.ends
+
+ven en 0 pwl(0 0 {2.25*tclk} 0 {2.25*tclk+tedge} {vdd})
+
+.param ftone=10k ampl=0.25
+vsigp sigp 0 sin(0.9 {ampl} {ftone})
+vsign sign 0 sin(0.9 {-ampl} {ftone})
+rsigp sigp inp 1k
+rsign sign inn 1k
+
+.control
+set num_threads=1
+save v(xdut.xs1.vgp) v(xdut.xs1.vgn) v(xdut.xhq.vg2p) v(xdut.xhq.vg2n) v(xdut.xhq.vg3p) v(xdut.xhq.vg3n)
+tran 10n 260u 0 20n
+wrdata vg.txt v(xdut.xs1.vgp,xdut.xs1.vgn) v(xdut.xhq.vg2p,xdut.xhq.vg2n) v(xdut.xhq.vg3p,xdut.xhq.vg3n)
+.endc
+.end

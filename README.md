@@ -90,7 +90,7 @@ specification, copied from the locked limits into `signoff/blellipticfilter.limi
 
 en must be held low while vdd ramps, and for at least two clk1 periods before it is raised. It is
 an asynchronous input and is synchronised by two flip-flops; the benches raise it a quarter period
-after a clk1 edge. In power-down the outputs are not driven.
+after a clk1 edge. In power-down the integrators' reset switches hold both outputs at vcm.
 
 ## Design
 

@@ -1,27 +1,78 @@
 # Block benches at the crossings
 
-Each block's shortest bench was run once on the schematic at three crossings of the specification's
-ranges, outside CI, with `signoff sim benches/crossings.toml BENCH --corner CORNER`. The corners
-are fast transistors and passives at 85 C on the low supply (ff_hot_low: ff, 1.7 V, 85 C, low
-resistance and capacitance), slow transistors with fast passives (ss_cold_fastpass: ss, 1.7 V,
--40 C, low resistance and capacitance) and fast transistors with slow passives (ff_hot_slowpass:
-ff, 1.9 V, 85 C, high resistance and capacitance).
+Each block's shortest bench is run once on the schematic at the crossings of the specification's
+ranges, outside CI, with `signoff sim benches/crossings.toml BENCH --corner CORNER`. The crossings
+are:
 
-| bench | figure | ff_hot_low | ss_cold_fastpass | ff_hot_slowpass | target |
+- ff_hot_low: fast transistors and passives at 85 C on the low supply (ff, 1.7 V, 85 C, resistance
+  and capacitance low);
+- ss_cold_fastpass: slow transistors with fast passives (ss, 1.7 V, -40 C, low);
+- ff_cold_low: fast transistors, cold, low supply, fast passives (ff, 1.7 V, -40 C, low), where the
+  bias cell's switched-capacitor resistor gives the least current with the fast devices;
+- ff_hot_slowpass: fast transistors with slow passives (ff, 1.9 V, 85 C, high).
+
+benches/crossings.toml also holds tt and the sign-off corner ss_cold (ss, 1.7 V, -40 C, high), for
+single block runs at those corners.
+
+## Blocks changed with the bias cell of unit outputs, the wider tgv and the ota biased from the bias cell
+
+Run once each, on the schematic netlists of build/xschem as they stood with design/currents.json at
+20 units an output (the run of this table). The ota_gain bench biases the ota from the bias cell's
+own ib2 output: a 40 us transient of the bias cell on the filter's clocks gives the output mirror's
+gate voltage, which is then held for the .op and .ac.
+
+| bench | figure | ff_hot_low | ss_cold_fastpass | ff_cold_low | ff_hot_slowpass | limit |
+|---|---|---|---|---|---|---|
+| bias_dc | output current (uA) | 4.16 | 2.79 | 2.83 | 5.52 | |
+| bias_dc | bias own current (uA) | 3.12 | 2.09 | 2.12 | 4.14 | |
+| bias_dc | output ripple, peak to peak (%) | 5.13 | 6.52 | 6.02 | 6.01 | |
+| bias_dc | supply current with en low (nA) | 16.5 | 0.27 | 0.27 | 16.7 | |
+| biasout | reference unit current (uA) | 0.207 | 0.140 | 0.141 | 0.275 | |
+| biasout | largest output error against its count of units (%) | 0.52 | 0.14 | 0.40 | 0.55 | at most 3 |
+| startup | start-up time, the later of supply ramp and enable (us) | 10.97 | 13.03 | 10.60 | 9.32 | at most 20 |
+| startup | start-up time after enable (us) | 4.77 | 3.82 | 4.71 | 4.00 | |
+| tg | largest tg on-resistance at 0.65, 0.9, 1.15 V (ohm) | 1981 | 4017 | 1820 | 1623 | |
+| tg | largest tgv on-resistance at 0.65, 0.9, 1.15 V (ohm) | 1278 | 2574 | 1176 | 1052 | |
+| tg | tgv R x C, 5.1 pF through two switches at 0.9 V (ns) | 12.3 | 26.3 | 12.0 | 8.8 | at most 38 |
+| tg | 3 pF through one tg, 0.5 V step to 0.1 mV (ns) | 55.8 | 70.6 | 49.3 | 45.5 | |
+| ota_gain | ota bias current from ib2 (uA) | 4.17 | 2.79 | 2.83 | 5.53 | |
+| ota_gain | dc gain at zero output (dB) | 75.2 | 75.3 | 75.2 | 77.0 | |
+| ota_gain | least dc gain over +-0.25 V a side (dB) | 71.9 | 74.5 | 74.5 | 75.8 | at least 60 |
+| ota_gain | ota supply current, bias output not counted (uA) | 54.1 | 35.8 | 36.4 | 72.1 | |
+
+No block misses a row at these crossings. The bias start-up, which missed its 20 us row at
+ff_hot_low by 0.13 us with the earlier bias cell, starts in 10.97 us there and in 10.60 us at
+ff_cold_low; the project's row bias_startup_fast_low_supply (ff, 1.7 V, -40 and 85 C) was not run
+in its own configuration here.
+
+The same benches at the sign-off corners tt and ss_cold, by the same command:
+
+| bench | figure | tt | ss_cold | limit |
+|---|---|---|---|---|
+| biasout | reference unit current (uA) | 0.2025 | | |
+| biasout | largest output error against its count of units (%) | 0.35 | | at most 3 |
+| tg | largest tgv on-resistance at 0.65, 0.9, 1.15 V (ohm) | | 2574 | |
+| tg | tgv R x C, 5.1 pF through two switches at 0.9 V (ns) | | 26.3 | at most 38 |
+| ota_gain | ota bias current from ib2 (uA) | 4.06 | 3.69 | |
+| ota_gain | dc gain at zero output (dB) | 76.6 | 75.9 | |
+| ota_gain | least dc gain over +-0.25 V a side (dB) | 75.7 | 75.0 | at least 60 |
+| ota_gain | ota supply current, bias output not counted (uA) | 52.7 | 47.2 | |
+
+The tg bench samples 0.65, 0.9 and 1.15 V only. A plain ngspice run of tg and tgv at ss_cold (ss,
+1.7 V, -40 C, resistance and capacitance high), 1 mV across each closed switch at eleven points from
+0.55 to 1.25 V, outside the project's benches, gives on-resistances of 1.28 to 4.02 kohm for tg and
+0.82 to 2.57 kohm for tgv, the largest at 0.9 V: both conduct over the whole 0.55 to 1.25 V range.
+
+## Blocks not changed since the earlier crossings run
+
+These rows come from the earlier run of the same command, on the earlier bias cell (outputs of
+4 um devices) with the ota biased from an ideal 4 uA source; they were not run again, nor at
+ff_cold_low.
+
+| bench | figure | ff_hot_low | ss_cold_fastpass | ff_hot_slowpass | limit |
 |---|---|---|---|---|---|
-| ota_gain | gain over +-0.25 V a side (dB) | 72.2 | 75.1 | 75.8 | at least 60 |
 | stb | least differential phase margin (deg) | 89.3 | 89.2 | 89.3 | at least 60 |
 | stb | least common-mode phase margin (deg) | 90.7 | 90.7 | 90.7 | at least 60 |
-| bias_dc | output current (uA) | 3.54 | 2.53 | 4.77 | 4 at tt |
-| bias_dc | bias own current (uA) | 0.52 | 0.34 | 0.69 | at most 15 |
-| bias_dc | leakage with en low (nA) | 6.5 | 0.05 | 6.6 | |
-| startup | start-up time (us) | 20.13 | 17.21 | 19.24 | at most 20 |
-| tg | largest tg on-resistance (ohm) | 1981 | 4017 | 1623 | |
-| tg | largest tgv on-resistance (ohm) | 4092 | 8871 | 3359 | |
 | clkgen | least non-overlap (ns) | 20.1 | 24.0 | 16.0 | at least 10 |
 | clkgen | least early lead (ns) | 14.3 | 16.6 | 11.3 | at least 3 |
 | clkgen | static current (nA) | 11.6 | 0.08 | 15.4 | |
-
-The bias start-up misses its 20 us row at ff_hot_low, by 0.13 us, on the 10 us supply ramp; the
-enable case starts in 11.4 us there. The case is kept as the row bias_startup_fast_low_supply of
-the project's configuration and stands in signoff/pending.

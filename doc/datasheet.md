@@ -48,5 +48,5 @@ Hold en low while vdd ramps and for at least two clk1 periods after the clocks s
 asynchronous and passes through a two-flop synchroniser; the sequencer then enables the bias and
 the clocks with the integrators held in reset for 16 periods, releases them for 8 and raises
 ready 26 periods after en. With en low the bias, the clocks to every switch and the amplifiers are
-off and the outputs are not driven. The output is valid at the rising edge of clk1, while int5
+off, and the integrators' reset switches hold both outputs at vcm. The output is valid at the rising edge of clk1, while int5
 holds; the ADC samples it while clk2 is high.

@@ -51,7 +51,7 @@ The plan expected about 190 units a half. With the prototype's 0.08 dB ripple on
 The first whole-filter run gave -20 dBc HD3 and a fundamental 4.9 dB low (hd3 bench at tt, OTA at ib = 1 uA, 4 uA tail). Integrator outputs sampled at each phase end showed int1 already at -28 dBc: int1 had to move about 2 pC in phase 1 with 4 uA of slew current, and its unity-gain frequency with the 88 pF array left a time constant of about 270 ns in a 0.8 us phase. Every width in the OTA is now four times larger and the bias delivers 4 uA to each OTA (16 uA tail, 52 uA an OTA); HD3 is then -62.7 dBc over one cycle at tt (whole-filter debug run) and every integrator's amplitude agrees with the design script within 1%.
 
 ## PCC gate missed at int1 and int4
-The design script's charge table misses its 30% gate. At int2 PCC leaves 19% of the peak charge, but its far plate, driven by int1, adds about 1.2 pC to int1 (1231 fC against 749 fC without PCC). At int4 the load of int5's delay-free input branch, which no PCC from int3 can supply because int4's output is 90 degrees from it at 10 kHz, leaves 55%. The switched readers of an integrator draw C x V every period, and a PCC capacitor driven from the input signal cannot supply them. This stays open; the gate is kept.
+The design script's charge table misses its 30% gate. With the far-plate form, PCC2 added about 1.2 pC to int1 and int4 kept 55% of its charge. With the switched form the best capacitor at int1 leaves 99% of its phase-2 charge and the best at int4 96% of its phase-1 charge (design script): the capacitor must also be charged to the output's own level, C_P v_out, and at int1 and int4 the output is near the source's amplitude and far from its phase, so what the capacitor hands over is mostly taken back. int2 keeps 29% and 25% of its phase charges. int1 then carries PCC2's charge, 1705 fC against 724 fC without PCC. The gate is kept and stays missed at int1 and int4.
 
 ## PCC does not improve HD3
 The pcc_improvement row asks the copy without PCC to be 6 dB worse than the filter at typical. Three attempts are recorded; none reached it.
@@ -64,4 +64,22 @@ The model's bias sweep (OTA current and gm scaled from 0.25 to 1 times the 16 uA
 The gain at 30 kHz is 0.623 dB above the gain at 5 kHz at ss_cold against the 0.5 dB row (gain bench; 0.187 dB at tt, 0.428 at ss_hot). The design script's rounded filter gives -0.031 dB, so the rise comes from the circuit: the high-Q biquad's poles move outwards when its integrators settle incompletely, and at ss_cold the virtual-ground switches reach 8.9 kohm with up to 5 pF behind them. Wider virtual-ground switches or a shorter time constant for int2 in phase 1 are the next attempt; the row stays open.
 
 ## Bias start-up at fast, hot and low supply
-The crossings run found the bias start-up on a 10 us supply ramp at 20.13 us at ff, 85 C, 1.7 V against the 20 us row (18.48 us at 1.9 V). The start settles towards its final current from below through the 3.5 pF hold capacitor on the mirror gate. The case is a row of the project's configuration and stays open.
+The crossings run found the bias start-up on a 10 us supply ramp at 20.13 us at ff, 85 C, 1.7 V against the 20 us row (18.48 us at 1.9 V). The start settled towards its final current from below through the 3.5 pF hold capacitor on the mirror gate. The rebuilt bias cell (below) starts within 10.96 us there and 11.42 us at its worst corner (startup bench, plain ngspice, schematic).
+
+## Bias outputs that were not copies of the reference unit
+Each 4 uA output was a W 4 / L 8 device mirroring a W 1 / L 8 reference, so an output carried 3.58 uA at tt and 2.27 to 5.15 uA over the ranges (second design review, P2). The reference branch is now five separate W 1 / L 8 units and every output is a count of the same units, read from design/currents.json; the largest output error is 0.71% over nine corners and crossings (biasout bench, plain ngspice).
+
+## Bias ripple after the rebuild
+The first rebuild (five reference units, 22 switched-capacitor units a side, 28 hold units, one 3.5 pF mirror-gate hold) had 17% peak-to-peak output ripple at tt, so the start-up never stayed within 10% of its final current (startup bench, 44 us). With four times the core current the mirror-gate pole sat four times higher, and the dip on the resistor node each time an empty capacitor connects reached the mirror gates. The mirror-gate hold is now four 20/20 pfets and the resistor node's hold 60 units, giving 6.0% at tt and at most 7.4% at every corner.
+
+## Mirror-gate hold against start-up time
+Eight to ten mirror-gate holds cut the ripple to 4.4% but slowed the ramp start-up to 17.6 to 19.3 us at ff, 85 C, 1.7 V, because the approach from below runs at the hold capacitance over the diode's gm. Four holds and more capacitance on the resistor node give 11.4 us at the worst corner.
+
+## Bias current after more hold on the resistor node
+Raising the resistor node's hold dropped the output current by 6% (3.91 to 3.69 uA at tt), since the average of MN2's exponential current over a period falls when the dip is smaller. The switched capacitor went from 22 to 24 units a side, giving 0.2025 uA a unit at tt.
+
+## Virtual-ground switches at ss_cold
+tgv (W 1 / 2 um) was 8.8 kohm at ss_cold against 3.7 at tt, so h5's 5.1 pF settled through 17.6 kohm in about 90 ns next to int2's 190 ns closed-loop time constant (second design review, P4). tgv is now nfet_01v8_lvt W 3 and pfet_01v8_lvt W 6 um, 2.57 kohm at ss_cold and R x C of 26.2 ns for h5 through two switches (tg bench). Its charge injection is three times the old one; W 2.5 would leave only 16% of margin on the one-fifth rule.
+
+## PCC in its switched form at ss_cold
+The switched form (one plate on vcm, the other charged from its source in one phase and on the integrator's output in the other; int2 with a capacitor for each phase) gives 13.2 dB of HD3 improvement at tt with int2 and int4 at 12 and 11 units of the bias cell and int1 at 26 (-71.9 against -58.7 dBc, `make biassweep`, reltol 1e-3). At ss_cold the same circuit gives -53.7 dBc and the copy without PCC -52.2. Raising int2 to 18 or 22 units, int1 to 34, or int3, int4 and int5 together leaves the filter with PCC between -53.9 and -54.6 dBc at ss_cold, while the copy at int2 = 18 units reaches -58.2 (whole-filter runs at ss_cold, schematic). Probes of every integrator's output at ss_cold show int1 clean (-87 dBc) and the distortion first at int2 (-51 dBc of its own 163 mV).

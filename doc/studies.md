@@ -45,16 +45,84 @@ with the bias, as weak inversion does:
 
 No current opens the 6 dB window of the pcc_improvement row with this topology.
 
+## HD3 against the amplifier currents
+
+`make biassweep` runs benches/biassweep.py: the hd3 bench's stimulus (10 kHz, 1 Vpp differential,
+534 us) on the filter and on its copy without the PCC branches, both with the same bias cell, on
+the schematic in plain ngspice, at the sign-off corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V,
+-40 C), ss_hot (ss, 1.7 V, 85 C) and ff_hot (ff, 1.9 V, 85 C). Resistors and capacitors are high at
+ss and low at ff, composed from the kit's combined library as its own corner sections are. Each
+set of unit counts is given on top of design/currents.json (`make biassweep SETS="--set
+int2=18,int4=18 --set int2=16,int4=16"`, or `--sets FILE.json`); for each set the script types
+out the bias cell with xschem/bias_sch.py and xschem in its own run folder under build/biassweep,
+and runs at most two ngspice processes at once. It prints a row per set and corner: the unit
+counts, the nominal current of each OTA (units x 0.2025 uA, the reference unit at tt from the
+biasout bench, not the row's corner), HD3 with and without PCC, the PCC gain (without minus with)
+and the supply current of both builds, and appends it to build/biassweep/table.md; a failed run is
+a row too, and the script then exits 1.
+
+The sweep has not been run yet: only a smoke test of the script, its transient cut to 30 us at tt,
+which measures no HD3. The model's table above stays the only HD3 against current.
+
 ## Time-step tolerance
 
-`make reltol` runs the hd3 bench at tt in plain ngspice (the kit's tt library, maximum step
-50 ns) at ngspice's default reltol and at half of it.
+`make reltol` runs the hd3 bench at tt in plain ngspice (the kit's tt library, the options of
+benches/common.spice, maximum step 50 ns) at reltol 1e-3, 5e-4 and 2.5e-4, one process each. The
+runs below are of the first circuit (PCC in its far-plate form), on the schematic.
 
-| reltol | HD3 (dBc) | HD5 (dBc) |
-|---|---|---|
-| 1e-3 | -66.70 | -108.20 |
-| 5e-4 | -67.35 | -105.29 |
+| solver | reltol | trtol | HD3 (dBc) | HD5 (dBc) | transient iterations | accepted and rejected steps |
+|---|---|---|---|---|---|---|
+| sparse | 1e-3 | 7 | -66.70 | -108.20 | 252236 | 48495, 11691 |
+| sparse | 5e-4 | 7 | -67.35 | -105.29 | not recorded | not recorded |
+| klu | 1e-3 | 7 | -66.82 | -99.01 | 252260 | 48491, 11684 |
+| klu | 5e-4 | 7 | -67.44 | -105.47 | 451425 | 80042, 29395 |
+| klu | 2.5e-4 | 7 | -67.62 | -110.19 | 705780 | 128122, 46775 |
+| klu | 5e-4 | 14 | -66.74 | -108.85 | 255067 | 48579, 11697 |
 
-Halving reltol moves HD3 by 0.65 dB, more than the plan's 0.5 dB, so the benches' default
-tolerance is not yet shown to be converged; the signoff runs keep reltol at 1e-3 because a tighter
-tolerance would put CI past its time limit. The same deck under signoff's headers gives -66.52 dBc.
+Halving reltol from 1e-3 moves HD3 by 0.62 dB, more than the plan's 0.5 dB; halving it from 5e-4
+moves HD3 by 0.18 dB. The figure is therefore converged to 0.5 dB at reltol 5e-4, and not at the
+1e-3 that the signoff runs use today. HD3 at 1e-3 reads about 0.8 dB worse than the converged
+value, which is the safe side for the HD3 rows and not for the PCC improvement.
+
+The error is set by the time steps and not by the Newton tolerance: reltol 5e-4 with trtol
+doubled to 14 keeps the step tolerance of 1e-3 and takes the same steps, and gives the HD3 of
+1e-3. Reltol 5e-4 costs 1.79 times the iterations of 1e-3 and 2.5e-4 costs 2.8 times, and no
+looser setting of the other step controls was found that gives the same result (Simulation speed).
+
+## Simulation speed
+
+A whole-filter transient spends about three quarters of its time evaluating the kit's device
+models and most of the rest factoring the circuit matrix, at about 150 accepted time points a
+clock period, most of them near the clock edges. Options were compared on the hd3 deck cut to
+60 us (plain ngspice, the kit's library, the first circuit on the schematic) at tt and at ss_cold
+(1.7 V, -40 C), and then on the full hd3 deck at tt. Run times were taken with 8 to 11 runs
+sharing the 8 cores, so they scatter by about 20%; the iteration counts are exact. The shift is
+the largest difference of the differential output sampled at every rising edge of clk1 against
+the run with the default options.
+
+| options (60 us) | tt: transient time, iterations, speed | tt: shift (mV) | ss_cold: transient time, iterations, speed | ss_cold: shift (mV) |
+|---|---|---|---|---|
+| default (sparse solver, reltol 1e-3) | 90.7 s, 28620, 1 | | 151.1 s, 32173, 1 | |
+| klu | 68.7 s, 28404, 1.32 | 0.010 | 98.8 s, 32635, 1.53 | 0.060 |
+| klu, bypass=1 | 54.7 s, 28333, 1.66 | 0.23 | 104.2 s, 32705, 1.45 | 0.62 |
+| klu, maximum step 200 ns | 86.7 s, 26728, 1.05 | 0.68 | | |
+| klu, method=gear | 183.6 s, 63733, 0.49 | 0.27 | | |
+| klu, reltol 5e-4 | 238.1 s, 49476, 0.38 | 0.39 | | |
+
+The sparse solver named explicitly gives the default's result. `interp` was not run: it only
+resamples the saved output onto the 10 ns grid, which holds more points than the accepted
+steps, and the decks already save only the outputs and the supply current.
+
+| full hd3 run at tt (534 us) | HD3 (dBc) | HD5 (dBc) | iterations | transient time |
+|---|---|---|---|---|
+| default | -66.70 | -108.20 | 252236 | 1218 s |
+| klu | -66.82 | -99.01 | 252260 | 971 s |
+| klu, bypass=1 | -66.39 | -88.26 | 255102 | 784 s |
+
+The KLU solver takes the same time steps and is 1.25 to 1.5 times as fast, so
+benches/common.spice selects it. HD3 moves by 0.12 dB with it at reltol 1e-3, a little more than
+0.1 dB, because the figure at that tolerance is not converged (Time-step tolerance); at reltol 5e-4 the
+two solvers agree within 0.09 dB (-67.35 and -67.44 dBc). Device bypass moves HD3 by 0.43 dB and
+HD5 by 11 dB, and a longer maximum step or the gear method move the output as much as halving
+reltol, so none of them is used. No option found here brings a whole-filter run down by more
+than the solver's factor.
