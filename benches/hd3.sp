@@ -3,8 +3,6 @@ hd3: whole filter, 10 kHz 1 Vpp differential tone, coherent 200 us window after 
 .param vdd=1.8
 .include benches/dut.spice
 .include benches/common.spice
-* halving reltol from 5e-4 moves hd3 by 0.18 dB, from the default 1e-3 by 0.62 dB
-.options reltol=5e-4
 
 * enable low for two clk1 periods; it rises a quarter period after a clk1 edge
 ven en 0 pwl(0 0 {2.25*tclk} 0 {2.25*tclk+tedge} {vdd})

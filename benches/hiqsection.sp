@@ -34,10 +34,11 @@ xl1n l1_tn l1_bn vss cb_l1
 xl3p vcm o3p vss cb_l3
 xl3n vcm o3n vss cb_l3
 
-* pcc_int4_p1 charges from int3
-xpcc4 o3n o3p vcm vcm pcc4_p pcc4_n p2 p2b p1 p1b vdd vss br_p
-xpcc4p pcc4_p vcm vss cb_pcc_int4_p1
-xpcc4n pcc4_n vcm vss cb_pcc_int4_p1
+* pcc_int4's far plate on int3's output in phase 2; its other plate on int4's output,
+* which sits at vcm here
+xpcc4 o3p o3n pcc4_fp pcc4_fn vcm p2 p2b p1 p1b vdd vss br_p
+xpcc4p vcm pcc4_fp vss cb_pcc_int4
+xpcc4n vcm pcc4_fn vss cb_pcc_int4
 
 cwp1 p1 vss 200f
 cwp1b p1b vss 200f

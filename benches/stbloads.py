@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # phases in which a branch faces its destination's virtual ground, and in which it reads its source
 VIRTUAL_GROUND_PHASES = {"d1": (2,), "d2": (1,), "f1": (1,), "h1": (1,), "u": (1, 2)}
 READ_PHASES = {"d1": (1,), "d2": (2,), "f1": (1,), "h1": (1,), "u": (1, 2)}
+FAR_KEYS = ("name", "node", "far", "sign", "units", "driven_phase")
 PCC_KEYS = ("name", "node", "source", "sign", "units", "on_phase")
 FILTER_INPUT = "x"
 ADC_NODE, ADC_PHASE = "int5", 2
@@ -39,14 +40,16 @@ def other(phase):
 
 
 def check_pcc(entry):
-    if "far" in entry or "driven_phase" in entry:
-        raise DesignError(f"pcc entry {entry.get('name', '?')} is in the form with a far plate (keys far, "
-                          f"driven_phase); the stb loads need the switched form with keys {', '.join(PCC_KEYS)}")
-    missing = [key for key in PCC_KEYS if key not in entry]
+    """Far-plate form (keys far, driven_phase) or switched form (keys source,
+    on_phase); returns (source, phase)."""
+    keys = FAR_KEYS if "far" in entry or "driven_phase" in entry else PCC_KEYS
+    missing = [key for key in keys if key not in entry]
     if missing:
         raise DesignError(f"pcc entry {entry.get('name', '?')} lacks {', '.join(missing)}")
-    if entry["on_phase"] not in (1, 2):
-        raise DesignError(f"pcc entry {entry['name']}: on_phase {entry['on_phase']!r} is not 1 or 2")
+    phase = entry["driven_phase"] if keys is FAR_KEYS else entry["on_phase"]
+    if phase not in (1, 2):
+        raise DesignError(f"pcc entry {entry['name']}: phase {phase!r} is not 1 or 2")
+    return (entry["far"] if keys is FAR_KEYS else entry["source"]), phase
 
 
 def loads(units, output_load, adc_load):
@@ -83,15 +86,22 @@ def loads(units, output_load, adc_load):
                 table[branch["source"], phase][2] += c
 
     for entry in pccs:
-        check_pcc(entry)
+        source, phase = check_pcc(entry)
         if entry["node"] not in integrators:
             raise DesignError(f"pcc entry {entry['name']}: unknown node {entry['node']!r}")
-        if entry["source"] != FILTER_INPUT and entry["source"] not in integrators:
-            raise DesignError(f"pcc entry {entry['name']}: unknown source {entry['source']!r}")
+        if source != FILTER_INPUT and source not in integrators:
+            raise DesignError(f"pcc entry {entry['name']}: unknown source {source!r}")
         c = abs(entry["units"]) * unit
-        table[entry["node"], entry["on_phase"]][2] += c
-        if entry["source"] != FILTER_INPUT:
-            table[entry["source"], other(entry["on_phase"])][2] += c
+        if "far" in entry:
+            # on the output in both phases; its far plate on the source in the driven phase
+            for both in (1, 2):
+                table[entry["node"], both][2] += c
+            if source != FILTER_INPUT:
+                table[source, phase][2] += c
+            continue
+        table[entry["node"], phase][2] += c
+        if source != FILTER_INPUT:
+            table[source, other(phase)][2] += c
 
     if ADC_NODE in integrators:
         table[ADC_NODE, ADC_PHASE][2] += adc_load

@@ -42,18 +42,10 @@ ADC_SAMPLE_F = 2e-12
 TONE_HZ = 10e3
 TONE_PEAK_V = 0.25
 PCC_RESIDUE_LIMIT = 0.30
-PCC_MAX_UNITS = 160
 
 INTEGRATORS = ["int1", "int2", "int3", "int4", "int5"]
 SECTION_OF = {"int1": "sec1", "int2": "hiq", "int3": "hiq", "int4": "loq", "int5": "loq"}
-# compensated integrator: its source and the phases in which a capacitor may sit on
-# its output; the input is sampled only at the end of phase 1, so PCC1 is on in phase 2
-PCC_SITES = {"int1": ("x", (2,)), "int2": ("int1", (1, 2)), "int4": ("int3", (1, 2))}
-# a capacitor is kept where it lowers its phase's peak charge at all (by 1%)
-PCC_LEAST_GAIN = 0.01
-STIMULI = [("10 kHz", ((10e3, 0.25),)), ("1 kHz", ((1e3, 0.25),)), ("20 kHz", ((20e3, 0.25),)),
-           ("30 kHz", ((30e3, 0.25),)), ("36 kHz", ((36e3, 0.25),)),
-           ("72+80 kHz", ((72e3, 0.125), (80e3, 0.125)))]
+PCC_SITES = {"int1": ("s1b", "x"), "int2": ("h1", "int1"), "int4": ("l1", "int3")}
 
 
 def prototype():
@@ -374,73 +366,58 @@ def match_error(ref, other):
     return worst
 
 
-def tone_input(tones, periods):
-    n = np.arange(periods)
-    return sum(peak * np.sin(2 * np.pi * freq / FS * n) for freq, peak in tones)
-
-
-def pcc_list(counts):
-    """The switched PCC capacitors as scnet takes them, from the signed
-    counts (negative: wired to the other half of the source)."""
-    out = []
-    for node, (source, phases) in PCC_SITES.items():
-        for on in phases:
-            n = counts.get(pcc_name(node, on), 0)
-            if n:
-                out.append((node, abs(n) * UNIT_F, source, 1.0 if n > 0 else -1.0, on))
-    return out
-
-
-def pcc_name(node, on):
-    return f"pcc_{node}_p{on}"
-
-
-def charge_table(coeff, counts, with_pcc, tones=((TONE_HZ, TONE_PEAK_V),)):
-    """Peak charge that each amplifier supplies in phase 1 and in phase 2 for
-    a stimulus, half circuit, from the rounded capacitors, over the last
-    cycle of the slowest tone after the filter has settled."""
-    caps = {name: abs(counts[name]) * UNIT_F for name in list(INTEGRATORS) + [br.name for br in branch_list(coeff)]}
+def charge_table(coeff, counts, with_pcc):
+    """Charge that each amplifier supplies in each phase for the 10 kHz tone,
+    half circuit, from the rounded capacitors."""
+    caps = {name: abs(counts[name]) * UNIT_F for name in counts if not name.startswith("pccphase_")}
     c = rounded_coefficients(coeff, counts)
-    branches = [Branch(br.name, br.source, br.dest, br.kind, c[br.name] * caps[br.dest]) for br in branch_list(coeff)]
+    branches = []
+    for br in branch_list(coeff):
+        branches.append(Branch(br.name, br.source, br.dest, br.kind, c[br.name] * caps[br.dest]))
     feedback = {node: caps[node] for node in INTEGRATORS}
     load = {node: OUTPUT_LOAD_F for node in INTEGRATORS}
     net = Network(list(INTEGRATORS), branches, feedback, load, [("int5", None, (ADC_SAMPLE_F, 2))])
-    record = max(60, int(round(FS / min(freq for freq, _ in tones))))
-    periods = max(150, record) + 90
-    x = tone_input(tones, periods)
-    _, _, q1, q2 = simulate(net, x, pcc_list(counts) if with_pcc else [])
-    keep = slice(periods - record, periods)
+    periods = 150
+    n = np.arange(periods)
+    x = TONE_PEAK_V * np.sin(2 * np.pi * TONE_HZ / FS * n)
+    pcc = []
+    if with_pcc:
+        for node, (branch, far) in PCC_SITES.items():
+            n_pcc = counts[f"pcc_{node}"]
+            pcc.append((node, abs(n_pcc) * UNIT_F, far, 1.0 if n_pcc >= 0 else -1.0,
+                        counts.get(f"pccphase_{node}", 1)))
+    _, _, q1, q2 = simulate(net, x, pcc)
+    keep = slice(periods - 60, periods)
     return np.abs(q1[keep]).max(axis=0), np.abs(q2[keep]).max(axis=0)
 
 
 def size_pcc(coeff, counts):
-    """Switched PCC capacitors from the per-phase charge balance of each
-    compensated integrator with its whole output: at most one capacitor for
-    each phase, charged in the other phase, with the count and polarity
-    that leave the least peak charge on the amplifier in its on phase at
-    the hd3 tone.  The sites load one another (PCC2 charges from int1), so
-    they are sized in turn, twice.  Returns the counts and, per site and
-    phase, the best residue against the same circuit without that capacitor
-    and its count."""
+    """PCC capacitor of each compensated integrator, from the per-phase charge
+    balance of the integrator as connected: the count (negative for the
+    cross-coupled far plate) and the phase in which the far plate sits on its
+    source (the other puts the same steps on the output) that leave the least
+    peak charge on its amplifier."""
     counts = dict(counts)
-    for node, (_, phases) in PCC_SITES.items():
-        for on in phases:
-            counts[pcc_name(node, on)] = 0
-    best = {}
+    for node in PCC_SITES:
+        counts[f"pcc_{node}"] = 0
+        counts[f"pccphase_{node}"] = 1
 
-    def phase_charge(node, on, n):
-        q = charge_table(coeff, dict(counts, **{pcc_name(node, on): n}), True)
-        return q[on - 1][INTEGRATORS.index(node)]
+    def peak(node, n, phase):
+        q1, q2 = charge_table(coeff, dict(counts, **{f"pcc_{node}": n, f"pccphase_{node}": phase}), True)
+        i = INTEGRATORS.index(node)
+        return max(q1[i], q2[i])
 
     for _ in range(2):
-        for node, (_, phases) in PCC_SITES.items():
-            for on in phases:
-                cost = lambda n: phase_charge(node, on, n)
-                coarse = min(range(-PCC_MAX_UNITS, PCC_MAX_UNITS + 1, 8), key=cost)
-                n = min(range(coarse - 7, coarse + 8), key=cost)
-                best[(node, on)] = (cost(n) / cost(0), n)
-                counts[pcc_name(node, on)] = n if cost(n) <= (1 - PCC_LEAST_GAIN) * cost(0) else 0
-    return counts, best
+        for node in PCC_SITES:
+            best = None
+            for phase in (1, 2):
+                coarse = min(range(-80, 81, 8), key=lambda n: peak(node, n, phase))
+                n = min(range(coarse - 7, coarse + 8), key=lambda n: peak(node, n, phase))
+                if best is None or peak(node, n, phase) < best[0]:
+                    best = (peak(node, n, phase), n, phase)
+            counts[f"pcc_{node}"] = best[1]
+            counts[f"pccphase_{node}"] = best[2]
+    return counts
 
 
 def main(argv=None):
@@ -472,8 +449,9 @@ def main(argv=None):
     cf = size_for_noise(coeff)
     noise, per = ktc_noise(absolute_caps(coeff, cf), coeff)
     counts = choose_counts(coeff, cf)
-    counts, best = size_pcc(coeff, counts)
-    noise, per = ktc_noise({name: abs(n) * UNIT_F for name, n in counts.items()}, coeff)
+    counts = size_pcc(coeff, counts)
+    caps = {name: abs(n) * UNIT_F for name, n in counts.items() if not name.startswith("pccphase_")}
+    noise, per = ktc_noise(caps, coeff)
     rc = rounded_coefficients(coeff, counts)
     fig = figures(rc)
     ideal = figures(coeff)
@@ -486,7 +464,7 @@ def main(argv=None):
             if br.dest == node:
                 print("%-6s %-6s %-5s %-6s %10.5f %8d %10.5f" % (br.name, br.source, br.dest, br.kind,
                                                                 coeff[br.name], counts[br.name], rc[br.name]))
-    total_units = sum(abs(v) for v in counts.values())
+    total_units = sum(abs(v) for k, v in counts.items() if not k.startswith("pccphase_"))
     print("units per half circuit: %d (%.2f pF), with PCC" % (total_units, total_units * UNIT_F * 1e12))
 
     print("rounded filter: ripple %.3f dB (ideal %.3f), rejection from 72 kHz %.2f dB (ideal %.2f)"
@@ -510,29 +488,21 @@ def main(argv=None):
     if noise * 1e6 > NOISE_BUDGET_UV:
         failures.append("kT/C noise %.1f uV over the budget" % (noise * 1e6))
 
-    print("PCC, switched: best residue of each site's on-phase charge at 10 kHz against the same")
-    print("circuit without that capacitor, any count:")
-    for (node, on), (residue, n) in best.items():
-        source = PCC_SITES[node][0]
-        print("  %s phase %d from %s: %3.0f%% at %+d units, built with %d" % (
-            node, on, "the input" if source == "x" else source, 100 * residue, n, counts[pcc_name(node, on)]))
-
-    print("charge table, peak charge per phase (fC, half circuit), without / with PCC:")
-    print("  %-10s" % "stimulus" + "".join("%22s" % node for node in INTEGRATORS))
-    for label, tones in STIMULI:
-        off = charge_table(coeff, counts, False, tones)
-        on = charge_table(coeff, counts, True, tones)
-        print("  %-10s" % label + "".join("%10.0f/%-4.0f>%4.0f/%-4.0f" % (off[0][i] * 1e15, off[1][i] * 1e15, on[0][i] * 1e15,
-                                                               on[1][i] * 1e15) for i in range(len(INTEGRATORS))))
-        if label != STIMULI[0][0]:
-            continue
-        largest_off = max(off[0].max(), off[1].max())
-        for i, node in enumerate(INTEGRATORS):
-            peak_on, peak_off = max(on[0][i], on[1][i]), max(off[0][i], off[1][i])
-            if node in PCC_SITES and peak_on > PCC_RESIDUE_LIMIT * peak_off:
-                failures.append("%s keeps %.0f%% of its peak charge with PCC" % (node, 100 * peak_on / peak_off))
-            if node not in PCC_SITES and peak_on > largest_off:
-                failures.append("%s supplies more with PCC than any amplifier without" % node)
+    q1_off, q2_off = charge_table(coeff, counts, False)
+    q1_on, q2_on = charge_table(coeff, counts, True)
+    largest_off = max(q1_off.max(), q2_off.max())
+    print("PCC charge table, 10 kHz 0.5 V peak differential, peak charge per phase (fC, half circuit):")
+    print("  %-5s %8s %8s %8s %8s %6s" % ("", "off ph1", "off ph2", "on ph1", "on ph2", "pcc"))
+    for i, node in enumerate(INTEGRATORS):
+        npcc = abs(counts.get(f"pcc_{node}", 0))
+        print("  %-5s %8.1f %8.1f %8.1f %8.1f %6d" % (node, q1_off[i] * 1e15, q2_off[i] * 1e15,
+                                                   q1_on[i] * 1e15, q2_on[i] * 1e15, npcc))
+        on = max(q1_on[i], q2_on[i])
+        off = max(q1_off[i], q2_off[i])
+        if node in PCC_SITES and on > PCC_RESIDUE_LIMIT * off:
+            failures.append("%s keeps %.0f%% of its charge with PCC" % (node, 100 * on / off))
+        if node not in PCC_SITES and on > largest_off:
+            failures.append("%s supplies more with PCC than any amplifier without" % node)
 
     data = {
         "generator": "design/design.py",
@@ -545,10 +515,10 @@ def main(argv=None):
             for br in branch_list(coeff) if counts[br.name] > 0
         ],
         "pcc": [
-            {"name": pcc_name(node, on), "node": node, "source": source,
-             "sign": 1 if counts[pcc_name(node, on)] > 0 else -1, "units": abs(counts[pcc_name(node, on)]),
-             "on_phase": on}
-            for node, (source, phases) in PCC_SITES.items() for on in phases if counts[pcc_name(node, on)]
+            {"name": f"pcc_{node}", "node": node, "far": far, "compensates": branch,
+             "sign": 1 if counts[f"pcc_{node}"] >= 0 else -1, "units": abs(counts[f"pcc_{node}"]),
+             "driven_phase": counts[f"pccphase_{node}"]}
+            for node, (branch, far) in PCC_SITES.items()
         ],
         "figures": {k: round(v, 4) for k, v in fig.items()},
         "ktc_noise_uv": round(noise * 1e6, 2),

@@ -130,14 +130,7 @@ def simulate(network, x, pcc=()):
     end of phase 1 of period n.  Returns the integrator outputs at the end of
     phase 1 and phase 2, and the charge that each integrator's amplifier
     supplies in each phase (per half circuit, from the branches' absolute
-    capacitances).
-
-    pcc: switched charge-compensation capacitors (node, capacitance, source,
-    sign, on phase).  One plate stays on vcm.  The other is charged from the
-    source ("x" or an integrator, sign -1 for the other half) in the other
-    phase and sits on the node's output in the on phase, so it hands the
-    output C (sign v_source - v_out,end) there and loads its source while it
-    charges."""
+    capacitances).  pcc: (node, capacitance, far source, sign, driven phase)."""
     network.check()
     k = len(network.integrators)
     idx = {node: i for i, node in enumerate(network.integrators)}
@@ -147,8 +140,8 @@ def simulate(network, x, pcc=()):
     q1 = np.zeros((periods, k))
     q2 = np.zeros((periods, k))
     held = {b.name: 0.0 for b in network.branches if b.kind in ("h1", "h2")}
-    plates = [0.0] * len(pcc)
     state = np.zeros(k)
+    x_prev = 0.0
     for n in range(periods):
         for phase in (1, 2):
             start = state.copy()
@@ -160,6 +153,7 @@ def simulate(network, x, pcc=()):
                 kind = b.kind
                 if b.source == "x":
                     xs_end = x[n] if phase == 1 else None
+                    xs_start = x_prev if phase == 1 else x[n]
                     if kind == f"d{3 - phase}":
                         rhs[row] += c * (x[n] if phase == 2 else 0.0)
                     elif kind == f"f{phase}":
@@ -179,16 +173,7 @@ def simulate(network, x, pcc=()):
                     m[row, col] -= c
                     rhs[row] -= c * held[b.name]
             end = np.linalg.solve(m, rhs)
-            charge = _ota_charge(network, idx, phase, start, end, held)
-            for j, (node, cap, source, sign, on) in enumerate(pcc):
-                if phase == on:
-                    charge[idx[node]] += cap * (end[idx[node]] - plates[j])
-                    plates[j] = end[idx[node]]
-                else:
-                    v_source = x[n] if source == "x" else end[idx[source]]
-                    if source != "x":
-                        charge[idx[source]] += cap * (v_source - sign * plates[j])
-                    plates[j] = sign * v_source
+            charge = _ota_charge(network, idx, phase, start, end, held, x, n, pcc)
             for b in network.branches:
                 if b.kind == f"h{phase}":
                     held[b.name] = x[n] if b.source == "x" else end[idx[b.source]]
@@ -197,13 +182,16 @@ def simulate(network, x, pcc=()):
                 end1[n], q1[n] = end, charge
             else:
                 end2[n], q2[n] = end, charge
+        x_prev = x[n]
     return end1, end2, q1, q2
 
 
-def _ota_charge(network, idx, phase, start, end, held):
+def _ota_charge(network, idx, phase, start, end, held, x, n, pcc):
     """Charge each amplifier output supplies in one phase: its integrating
-    capacitor, its fixed load, the branches that read it and the switched
-    loads (half circuit, all capacitances positive)."""
+    capacitor, its fixed load, the branches that read it and its PCC
+    capacitor (half circuit, all capacitances positive).  A PCC capacitor is
+    (node, capacitance, far source, sign, phase in which the far plate is on
+    its source)."""
     delta = end - start
     q = np.array([(network.feedback[node] + network.load.get(node, 0.0)) * delta[i]
                   for i, node in enumerate(network.integrators)])
@@ -221,4 +209,14 @@ def _ota_charge(network, idx, phase, start, end, held):
     for node, i, c_ext in network.switched_loads:
         if phase == c_ext[1]:
             q[idx[node]] += c_ext[0] * end[idx[node]]
+    for node, cap, far, sign, driven in pcc:
+        # the far plate sits on the far source in phase `driven` and on vcm in the other
+        i = idx[node]
+        value = lambda v: (x[n] if far == "x" else v[idx[far]])
+        far_now = sign * value(end) if phase == driven else 0.0
+        far_before = 0.0 if phase == driven else sign * value(start)
+        q[i] += cap * (delta[i] - (far_now - far_before))
+        if far != "x" and phase == driven:
+            # the driver's half that the far plate is wired to sees the signed charge
+            q[idx[far]] += sign * cap * ((far_now - far_before) - delta[i])
     return q

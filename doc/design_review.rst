@@ -83,9 +83,9 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
      - medium
      - pcc runs the two builds as two ngspice processes at once; only sampled outputs and supply
        current are saved; the maximum time step is 50 ns.
-     - CI wall time, printed by .ci/run (run: 4172 s for the sign-off run on 8 cores with other
-       work on the machine, over the 30-minute aim); the reltol study `make reltol` (run: halving reltol
-       moves HD3 by 0.65 dB, over the 0.5 dB target; doc/studies.md).
+     - CI wall time, printed by .ci/run (signoff run); the reltol study `make reltol` (run at 1e-3,
+       5e-4 and 2.5e-4 with KLU: halving reltol moves HD3 by 0.62 dB from 1e-3 and 0.18 dB from
+       5e-4; the benches stay at 1e-3, listed in signoff/pending; doc/studies.md).
    * - S1
      - A static 2 pF output load misses the charge that a switched ADC sampling capacitor draws
        every period (0.5 pC against 0.05 pC at 1 Vpp).
@@ -96,11 +96,13 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
    * - P1
      - PCC as first built supplies no net charge and slows settling: -3.8 dB at tt.
      - high
-     - PCC in its switched form: each capacitor has one plate on vcm, the other charged from its
-       source in one phase and connected to its integrator's output only in the phase whose
-       charge it supplies. int2 has one capacitor for each phase.
-     - Design script charge table (run); hiq section deck `make hiqsection` (run at tt); pcc bench
-       (run; figures in the README's table).
+     - The switched form (one plate on vcm, the other charged from its source in one phase and on
+       its integrator's output in the other, int2 with a capacitor for each phase) was built and
+       measured, and then taken out of the product again: it gains 13.2 dB at tt but leaves the
+       filter near -54 dBc at ss_cold at every current tried (doc/failures.md). The product keeps
+       the far-plate form; the finding stays open.
+     - Whole-filter runs of both forms at tt and ss_cold (run, doc/studies.md); pcc bench (signoff
+       run, far-plate form).
    * - P2
      - The bias cell's outputs are not copies of its reference unit (3.58 uA for 4 at tt).
      - high
@@ -111,12 +113,11 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
    * - P3
      - An ideal 4 uA source biases the block benches and the model's decks.
      - medium
-     - The model's decks and the ota_gain bench take the bias cell's output-mirror gate voltage
-       from a transient of the bias cell and bias the OTA through copies of its output devices.
-       The stability bench still takes its currents from sources set to the bias cell's
-       nominal output, because its ac analysis has no clock for the switched-capacitor bias.
-     - Model bench (run); ota_gain bench at the crossings (run); stb bench (not yet biased from
-       the bias cell).
+     - The model's decks, the ota_gain bench and the stb bench take the bias cell's output-mirror
+       gate voltage from a transient of the bias cell on the filter's clocks and then hold it for
+       the .op, .ac and .noise analyses, so the OTA carries the bias cell's own output current.
+     - Model bench (run); ota_gain bench at the crossings (run); stb bench at tt and ss_cold (run:
+       4.06 and 3.69 uA a loop, least margins 87.6 and 89.3 deg).
    * - P4
      - The virtual-ground switches are too resistive at ss_cold (8.8 kohm).
      - high
@@ -132,30 +133,36 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
    * - P6
      - The PCC equation leaves out the charge C_P takes from the output's level.
      - high
-     - The design script sizes each capacitor by the per-phase charge balance with the whole
-       output and prints each site's best residue against the same circuit without it.
-     - Design script (run: int2 29% in phase 1 and 25% in phase 2, int1 99%, int4 96%).
+     - For the switched form, the per-phase charge balance with the whole output, with each site's
+       best residue printed. That script is in the history with the switched form; the product's
+       design script still sizes the far-plate form by its charge table.
+     - Switched-form design script (run: int2 29% in phase 1 and 25% in phase 2, int1 99%, int4
+       96%); not yet run on the product's form.
    * - P7
      - The filter input cannot stand in for int1 and int3 as a PCC source.
      - high
-     - Sources as in the thesis: the input for int1, int1 for int2, int3 for int4.
-     - Design script charge table at 1, 10, 20, 30, 36 kHz and 72 + 80 kHz (run); stop bench
+     - Sources as in the thesis: the input for int1, int1 for int2, int3 for int4 (both forms).
+     - Charge tables at 1, 10, 20, 30, 36 kHz and 72 + 80 kHz (run, switched form); stop bench
        (signoff run).
    * - P8
      - Currents set by HD3 alone, while flatness already fails at ss_cold.
      - high
-     - Each current is the largest of the HD3, flatness and charge-table needs.
-     - Gain bench at every corner (signoff run).
+     - Each current is the largest of the HD3, flatness and charge-table needs. With the far-plate
+       form the five outputs stay at 20 units (4.06 uA at tt).
+     - Gain bench at every corner (signoff run); gain bench at ss_cold with the switched form at
+       int2 = 12 units (run: 0.511 dB).
    * - P9
      - Currents chosen by a model 6.7 dB off, on a coarse sweep of two corners.
      - high
      - Currents chosen on transistors by `make biassweep`, in steps of one unit (0.2 uA).
-     - `make biassweep` (run at the corners listed in doc/studies.md); hd3 rows (signoff run).
+     - `make biassweep` (run for the switched form at tt and ss_cold, doc/studies.md; not run at
+       ss_hot and ff_hot, nor for the far-plate form).
    * - P10
      - int3 and int5 cannot settle without slewing at any current.
      - medium
-     - int3 and int5 keep currents set by their end-of-phase residue at ss_cold.
-     - hiq section deck (run at tt); hd3 rows (signoff run).
+     - int3 and int5 keep their own currents; raising int3, int4 and int5 together by 22 to 38%
+       moved HD3 at ss_cold by at most 1 dB with the switched form.
+     - hiq section deck (run at tt); whole-filter runs at ss_cold (run); hd3 rows (signoff run).
    * - P11
      - The stability bench matches neither phase and leaves out PCC loads.
      - low
@@ -166,5 +173,6 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
    * - P12
      - The sign-off run leaves no room for the extracted core.
      - high
-     - The KLU solver (1.25 times as fast); the pcc bench's two builds run at once.
-     - CI wall time, printed by .ci/run (signoff run).
+     - The KLU solver (1.25 times as fast); the pcc bench's two builds run at once. No other
+       option found keeps the result, so the 45-minute aim stays open (signoff/pending).
+     - CI wall time, printed by .ci/run (signoff run); option study (run, doc/studies.md).

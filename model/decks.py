@@ -40,7 +40,8 @@ class Device:
         return f"{name} {' '.join(nodes)} {self.model} {self.params}"
 
     def param(self, key):
-        match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", self.params)
+        # spice keys are case-insensitive: signoff writes l= and w=, xschem L= and W=
+        match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", self.params, re.IGNORECASE)
         if not match:
             raise ParameterError(f"{self.name}: no numeric {key}")
         return float(match.group(1))

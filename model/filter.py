@@ -53,6 +53,7 @@ class Capacitor:
 
 
 PCC_KEYS = ("name", "node", "source", "sign", "units", "on_phase")
+FAR_KEYS = ("name", "node", "far", "sign", "units", "driven_phase")
 
 
 def read_units(path=ROOT / "design" / "units.json"):
@@ -64,21 +65,22 @@ def read_units(path=ROOT / "design" / "units.json"):
 
 
 def pcc_entry(entry):
-    """A PCC branch in its switched form; the toggling form that kept the
-    capacitor on the output (keys far, driven_phase) is refused."""
+    """A PCC branch in the far-plate form (keys far, driven_phase: the
+    capacitor stays on the output and its far plate toggles between the
+    source and vcm) or in the switched form (keys source, on_phase)."""
     name = entry.get("name", "?")
-    if "far" in entry or "driven_phase" in entry:
-        raise ValueError(f"pcc entry {name}: keys far and driven_phase describe the toggling form; "
-                         "the model takes the switched form with keys " + ", ".join(PCC_KEYS))
-    missing = [key for key in PCC_KEYS if key not in entry]
+    keys = FAR_KEYS if "far" in entry or "driven_phase" in entry else PCC_KEYS
+    missing = [key for key in keys if key not in entry]
     if missing:
         raise ValueError(f"pcc entry {name}: no " + ", ".join(missing))
-    if entry["on_phase"] not in (1, 2):
-        raise ValueError(f"pcc entry {name}: on_phase {entry['on_phase']!r} is neither 1 nor 2")
+    phase = entry["driven_phase"] if keys is FAR_KEYS else entry["on_phase"]
+    source = entry["far"] if keys is FAR_KEYS else entry["source"]
+    if phase not in (1, 2):
+        raise ValueError(f"pcc entry {name}: phase {phase!r} is neither 1 nor 2")
     if entry["sign"] not in (1, -1):
         raise ValueError(f"pcc entry {name}: sign {entry['sign']!r} is neither 1 nor -1")
-    if entry["source"] != "x" and entry["source"] not in INTEGRATORS:
-        raise ValueError(f"pcc entry {name}: unknown source {entry['source']!r}")
+    if source != "x" and source not in INTEGRATORS:
+        raise ValueError(f"pcc entry {name}: unknown source {source!r}")
     if entry["node"] not in INTEGRATORS:
         raise ValueError(f"pcc entry {name}: unknown node {entry['node']!r}")
     if not (isinstance(entry["units"], int) and entry["units"] > 0):
@@ -87,12 +89,17 @@ def pcc_entry(entry):
 
 
 def pcc_plates(entry):
-    """Plates of a switched PCC capacitor: plate b stays on vcm; plate a is on
-    its source (the other half for sign -1) in the charge phase and on the
-    integrator's output in the on-phase."""
+    """Plates a (bank bottom) and b (bank top) of a PCC capacitor in each
+    phase.  Far-plate form: b stays on the integrator's output, a is on the
+    source (the other half for sign -1) in the driven phase and on vcm in the
+    other.  Switched form: b stays on vcm, a is on the source in the charge
+    phase and on the output in the on-phase."""
+    out = (f"out_{entry['node']}", 1)
+    if "far" in entry:
+        driven = entry["driven_phase"]
+        return {driven: ((_source(entry["far"]), entry["sign"]), out), 3 - driven: (GROUND, out)}
     on = entry["on_phase"]
-    return {3 - on: ((_source(entry["source"]), entry["sign"]), GROUND),
-            on: ((f"out_{entry['node']}", 1), GROUND)}
+    return {3 - on: ((_source(entry["source"]), entry["sign"]), GROUND), on: (out, GROUND)}
 
 
 def _source(name):
@@ -175,9 +182,10 @@ def capacitors(units, unit_f, sigma=0.0, seed=None, pcc=True, cin_f=0.0, parasit
     if pcc:
         for p in entries:
             c = draw(p["units"], unit_f, sigma, rng)
-            # bank top on the switched plate, bottom on vcm (netlist/*.spice)
-            add(p["name"], c, pcc_plates(p), True, top_share=BOTTOM_SHARE, bottom_share=TOP_SHARE,
-                switches={1: ("tg",), 2: ("tg",)})
+            # far-plate form: bank bottom on the far plate; switched form: bank top on the
+            # switched plate and bottom on vcm (netlist/*.spice)
+            shares = {} if "far" in p else {"top_share": BOTTOM_SHARE, "bottom_share": TOP_SHARE}
+            add(p["name"], c, pcc_plates(p), True, switches={1: ("tg",), 2: ("tg",)}, **shares)
     for cap in caps:
         # the input is held at its phase-1 sample, which is what every branch on x takes:
         # a plate on x in phase 2 would see the input move, which the model does not carry

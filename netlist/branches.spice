@@ -32,11 +32,10 @@ xsp sp bp pa pab vdd vss tg
 xsn sn bn pa pab vdd vss tg
 .ends
 
-* switched pcc: the node charges from the source in phase c and sits on the output in
-* phase o; the bank's other plate stays on vcm
-.subckt br_p sp sn op on pp pn pc pcb po pob vdd vss
-xsp sp pp pc pcb vdd vss tg
-xsn sn pn pc pcb vdd vss tg
-xop pp op po pob vdd vss tg
-xon pn on po pob vdd vss tg
+* pcc far plate: on the source in phase s, on vcm in phase t
+.subckt br_p sp sn fp fn vcm ps psb pt ptb vdd vss
+xsp sp fp ps psb vdd vss tg
+xsn sn fn ps psb vdd vss tg
+xrp fp vcm pt ptb vdd vss tg
+xrn fn vcm pt ptb vdd vss tg
 .ends

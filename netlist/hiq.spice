@@ -22,7 +22,7 @@ cwv3n vg3n vss 40f
 cwo3p o3p vss 80f
 cwo3n o3n vss 80f
 
-* h1: int1 into int2, delayed, non-inverting, compensated by pcc_int2_p2
+* h1: int1 into int2, delayed, non-inverting, compensated by pcc_int2
 xh1 o1p o1n h1_bp h1_bn h1_tp h1_tn vg2p vg2n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss br_d
 xh1p h1_tp h1_bp vss cb_h1
 xh1n h1_tn h1_bn vss cb_h1
@@ -52,13 +52,8 @@ xh7 o1p o1n h7_bp h7_bn h7_tp h7_tn vg3p vg3n vcm p1 p1b p1e p1eb p2 p2b p2e p2e
 xh7p h7_tp h7_bp vss cb_h7
 xh7n h7_tn h7_bn vss cb_h7
 
-* pcc_int2_p1: charged from int1's output, crossed, in phase 2, on int2's output in phase 1
-xpcc2a o1n o1p o2p o2n pcc2a_p pcc2a_n p2 p2b p1 p1b vdd vss br_p
-xpcc2ap pcc2a_p vcm vss cb_pcc_int2_p1
-xpcc2an pcc2a_n vcm vss cb_pcc_int2_p1
-
-* pcc_int2_p2: charged from int1's output in phase 1, on int2's output in phase 2
-xpcc2b o1p o1n o2p o2n pcc2b_p pcc2b_n p1 p1b p2 p2b vdd vss br_p
-xpcc2bp pcc2b_p vcm vss cb_pcc_int2_p2
-xpcc2bn pcc2b_n vcm vss cb_pcc_int2_p2
+* pcc_int2: far plate on the int1 output in phase 2, on vcm in phase 1
+xpcc2 o1p o1n pcc2_fp pcc2_fn vcm p2 p2b p1 p1b vdd vss br_p
+xpcc2p o2p pcc2_fp vss cb_pcc_int2
+xpcc2n o2n pcc2_fn vss cb_pcc_int2
 .ends

@@ -22,7 +22,7 @@ cwv5n vg5n vss 40f
 cwo5p outp vss 150f
 cwo5n outn vss 150f
 
-* l1: int3 into int4, delayed, non-inverting
+* l1: int3 into int4, delayed, non-inverting, compensated by pcc_int4
 xl1 o3p o3n l1_bp l1_bn l1_tp l1_tn vg4p vg4n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss br_d
 xl1p l1_tp l1_bp vss cb_l1
 xl1n l1_tn l1_bn vss cb_l1
@@ -46,8 +46,8 @@ xl4n l4_tn l4_bn vss cb_l4
 xl3p vg5n o3p vss cb_l3
 xl3n vg5p o3n vss cb_l3
 
-* pcc_int4_p1: charged from int3's output, crossed, in phase 2, on int4's output in phase 1
-xpcc4 o3n o3p o4p o4n pcc4_p pcc4_n p2 p2b p1 p1b vdd vss br_p
-xpcc4p pcc4_p vcm vss cb_pcc_int4_p1
-xpcc4n pcc4_n vcm vss cb_pcc_int4_p1
+* pcc_int4: far plate on the int3 output in phase 2, on vcm in phase 1
+xpcc4 o3p o3n pcc4_fp pcc4_fn vcm p2 p2b p1 p1b vdd vss br_p
+xpcc4p o4p pcc4_fp vss cb_pcc_int4
+xpcc4n o4n pcc4_fn vss cb_pcc_int4
 .ends

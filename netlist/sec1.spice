@@ -20,7 +20,7 @@ xs1a inp inn s1a_bp s1a_bn s1a_tp s1a_tn vgn vgp vcm p1 p1b p1e p1eb p2 p2b p2e 
 xs1ap s1a_tp s1a_bp vss cb_s1a
 xs1an s1a_tn s1a_bn vss cb_s1a
 
-* s1b: delayed input, non-inverting, compensated by pcc_int1_p2
+* s1b: delayed input, non-inverting, compensated by pcc_int1
 xs1b inp inn s1b_bp s1b_bn s1b_tp s1b_tn vgp vgn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss br_d
 xs1bp s1b_tp s1b_bp vss cb_s1b
 xs1bn s1b_tn s1b_bn vss cb_s1b
@@ -30,8 +30,8 @@ xs1d o1p o1n s1d_bp s1d_bn s1d_tp s1d_tn vgn vgp vcm p2 p2b p2e p2eb p1 p1b p1e 
 xs1dp s1d_tp s1d_bp vss cb_s1d
 xs1dn s1d_tn s1d_bn vss cb_s1d
 
-* pcc_int1_p2: charged from the input in phase 1, on int1's output in phase 2
-xpcc1 inp inn o1p o1n pcc1_p pcc1_n p1 p1b p2 p2b vdd vss br_p
-xpcc1p pcc1_p vcm vss cb_pcc_int1_p2
-xpcc1n pcc1_n vcm vss cb_pcc_int1_p2
+* pcc_int1: far plate on the crossed input in phase 1, on vcm in phase 2
+xpcc1 inn inp pcc1_fp pcc1_fn vcm p1 p1b p2 p2b vdd vss br_p
+xpcc1p o1p pcc1_fp vss cb_pcc_int1
+xpcc1n o1n pcc1_fn vss cb_pcc_int1
 .ends

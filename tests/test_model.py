@@ -233,12 +233,17 @@ def test_switched_pcc_loads_its_source_and_not_its_output_while_charging():
     assert taus[1][0][int1] > 1.2 * taus[1][1][int1]
 
 
-def test_toggling_pcc_keys_fail():
+def test_far_plate_form_keeps_the_capacitor_on_the_output():
     units = read_units(UNITS)
-    old = dict(units, pcc=[{"name": "pcc_int2", "node": "int2", "far": "int1", "sign": 1, "units": 56,
+    old = dict(units, pcc=[{"name": "pcc_int2", "node": "int2", "far": "int1", "sign": -1, "units": 56,
                             "driven_phase": 2}])
-    with pytest.raises(ValueError, match="switched form"):
-        capacitors(old, 1e-13)
+    cap = next(c for c in capacitors(old, 1e-13, parasitics=False) if c.name == "pcc_int2")
+    assert cap.plates[2] == (("out_int1", -1), ("out_int2", 1))
+    assert cap.plates[1] == (("gnd", 1), ("out_int2", 1))
+    broken = copy.deepcopy(old)
+    del broken["pcc"][0]["driven_phase"]
+    with pytest.raises(ValueError, match="driven_phase"):
+        capacitors(broken, 1e-13)
     for key in ("source", "on_phase"):
         broken = copy.deepcopy(units)
         del broken["pcc"][1][key]
@@ -384,3 +389,13 @@ def test_sweep_grid_counts_whole_units():
     assert p.ota["int2"] is not library[8]
     with pytest.raises(ParameterError):
         sweep.with_currents(p, library, points[0][1])
+
+
+def test_device_sizes_read_in_either_case():
+    from model.decks import Device
+    upper = Device("XMPO1_0", ["ib1", "pg", "vdd", "vdd"], "sky130_fd_pr__pfet_01v8_lvt", "L=8 W=1 nf=1")
+    lower = Device("XMPO1_0", ["ib1", "pg", "vdd", "vdd"], "sky130_fd_pr__pfet_01v8_lvt", "l=8 w=1 nf=1 m=1")
+    assert upper.param("L") == lower.param("L") == 8
+    assert upper.param("W") == lower.param("W") == 1
+    with pytest.raises(ParameterError):
+        Device("x", [], "m", "nf=1").param("L")

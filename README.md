@@ -65,7 +65,7 @@ Two commands set up a fresh machine and run the project:
 
 | command | what it does |
 |---|---|
-| `make typical` | installs the Python packages, builds every netlist from source and runs the whole filter at the typical corner (gain, stop, hd3, wake, pd benches), printing its figures |
+| `make typical` | installs the Python packages, builds every netlist from source and runs the whole filter at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 16 minutes on 5 cores), printing one table of figures against the specification's rows |
 | `make check` | installs the Python packages, builds every netlist and runs the tests (pytest) |
 
 `.ci/run` runs `make check` and then `signoff run` on each configuration in `signoff/`.
@@ -109,10 +109,10 @@ and int5 holds in phase 2, when the ADC samples it.
 
 | block | file | content |
 |---|---|---|
-| ota | xschem/ota.sch | folded cascode, NMOS input pair, switched-capacitor CMFB with a replica reference, preset while rst is high; ib = 4 uA, 52 uA in all |
-| tg, tgv | xschem/tg.sch, tgv.sch | transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um |
+| ota | xschem/ota.sch | folded cascode, NMOS input pair, switched-capacitor CMFB with a replica reference, preset while rst is high; about 13 times its ib in all |
+| tg, tgv | xschem/tg.sch, tgv.sch | transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um; tgv (virtual-ground side) W 3 and 6 um, 2.6 kohm at ss_cold |
 | clkgen | xschem/clkgen.sch | early and late phases with complements, static when clk_en is low |
-| bias | xschem/bias.sch | beta multiplier with a switched-capacitor resistor of MIM units, start-up, five 4 uA outputs |
+| bias | xschem/bias.sch | beta multiplier with a switched-capacitor resistor of MIM units and start-up; a reference branch of five W 1 / L 8 pfet units (0.2025 uA each at tt) and one output an OTA, each a count of the same units from design/currents.json (16, 3.24 uA at tt) |
 | seq | rtl/seq.sv | wake-up sequencer, synthesised by Yosys to sky130_fd_sc_hd and written as SPICE |
 | sec1, hiq, loq | netlist/*.spice | sections of switches, unit capacitors and one ota per integrator |
 | blellipticfilter | netlist/blellipticfilter.spice | top cell |
@@ -128,7 +128,14 @@ is reset to vcm while clk1 is high and connected through a transmission gate whi
 as the ADC's sampling capacitor. The output is sampled once a period at the rising edge of clk1.
 Spectra come from `benches/spectrum.py`, a coherent FFT with no window.
 
-The benches add two simulator options, both written in `benches/common.spice`: 10 Gohm from every
-node to ground, so that the operating point exists with every switch open, and 10 fF on every
+The benches add three simulator options, written in `benches/common.spice`: 10 Gohm from every
+node to ground, so that the operating point exists with every switch open, 10 fF on every
 node, which the kit's standard-cell netlists lack and without which their flip-flops resolve
-wrongly at the analog circuit's time steps.
+wrongly at the analog circuit's time steps, and the KLU solver, which takes the same time steps
+1.25 times as fast. The benches run at ngspice's default reltol of 1e-3. Halving it moves HD3 by
+0.62 dB at tt, and halving 5e-4 moves it by 0.18 dB (doc/studies.md), so the hd3 figures are
+converged to 0.5 dB only at 5e-4; signoff/pending lists this.
+
+The block benches and the model's decks bias each OTA from the bias cell: a transient of the bias
+cell on the filter's clocks gives its output-mirror gate voltage, which then holds the bias cell's
+output devices for the .op, .ac and .noise analyses.

@@ -61,8 +61,44 @@ biasout bench, not the row's corner), HD3 with and without PCC, the PCC gain (wi
 and the supply current of both builds, and appends it to build/biassweep/table.md; a failed run is
 a row too, and the script then exits 1.
 
-The sweep has not been run yet: only a smoke test of the script, its transient cut to 30 us at tt,
-which measures no HD3. The model's table above stays the only HD3 against current.
+The sweep was run on the switched form of PCC (commit "PCC in its switched form with one current
+an OTA", since taken out of the product), at tt and ss_cold, reltol 1e-3, with int1 to int5 at
+the unit counts given:
+
+| units int1..int5 | corner | HD3 with PCC (dBc) | HD3 without PCC (dBc) | PCC gain (dB) | idd with PCC (uA) |
+|---|---|---|---|---|---|
+| 26 12 18 11 16 | tt | -71.88 | -58.66 | 13.22 | 246.2 |
+| 26 14 18 11 16 | tt | -70.84 | -63.51 | 7.33 | 252.0 |
+| 26 12 18 11 16 | ss_cold | -53.73 | -52.20 | 1.53 | 220.0 |
+| 26 14 18 11 16 | ss_cold | -54.87 | -55.60 | -0.74 | 225.1 |
+| 26 12 22 16 20 | ss_cold | -53.94 | -53.57 | 0.37 | 253.2 |
+| 26 12 22 20 24 | ss_cold | -54.22 | -53.03 | 1.19 | 273.6 |
+
+Further whole-filter runs of the same form, by the same deck outside the script (schematic, reltol
+1e-3): int2 at 18 units, tt, -73.96 dBc with PCC and -70.75 without (3.2 dB); ss_cold, -54.54 with
+and -58.20 without; int2 at 22 units at ss_cold, -53.91; int1 at 34 units at ss_cold, -54.57. PCC
+in the switched form pays at tt once int2 runs below about 14 units and int1 carries the charge
+that PCC2 takes from it, and costs 2 to 4 dB at ss_cold at every current tried (doc/failures.md).
+The far-plate form that the product keeps has not been swept; its five outputs stay at 20 units.
+
+## hiq section deck
+
+`make hiqsection` runs sec1 and the high-Q biquad alone, with loq's input branches as int3's load,
+on the hd3 stimulus for 260 us with and without PCC. It was run once, on the switched form with the
+earlier bias cell and tgv at uniform bias (3.58 uA an OTA), at tt:
+
+| integrator | phase | step with PCC (mV) | step without (mV) | residue with PCC (mV) | residue without (mV) |
+|---|---|---|---|---|---|
+| int1 | 1 | 158.74 | 90.81 | 2.360 | 0.345 |
+| int1 | 2 | 263.47 | 294.15 | 0.188 | 0.094 |
+| int2 | 1 | 177.93 | 119.31 | 0.367 | 0.255 |
+| int2 | 2 | 103.06 | 188.33 | 0.269 | 0.053 |
+| int3 | 1 | 41.33 | 116.33 | 0.690 | 0.294 |
+| int3 | 2 | 172.75 | 174.96 | 0.069 | 0.071 |
+
+The phase-2 capacitor halves int2's step in phase 2, but the phase-1 capacitor raises the step in
+phase 1, every residue grows with the capacitors on the outputs, and int1's phase-1 residue grows
+sevenfold with PCC2's charge. It has not been run on the product's far-plate form.
 
 ## Time-step tolerance
 
