@@ -7,6 +7,8 @@ first integrator of each section. The filter has no trim, so every figure is unt
 
 Every figure below comes from the transistor schematic (no block is drawn yet) or from the
 project's Python model, as marked, measured by the benches named in the README's table of results.
+Figures of the earlier bias cell and virtual-ground switch are marked so; the signoff run of CI
+measures every row again on the committed circuit.
 
 ## Operating conditions
 
@@ -27,13 +29,13 @@ project's Python model, as marked, measured by the benches named in the README's
 | parameter | condition | value | limit | source |
 |---|---|---|---|---|
 | passband gain at 5 kHz | every corner | -0.06 to 0.02 dB | -0.5 to 0.5 dB | schematic |
-| gain at 30 kHz minus gain at 5 kHz | tt, ss_hot, ff_hot | 0.19, 0.43, 0.14 dB | -0.5 to 0.5 dB | schematic |
-| gain at 30 kHz minus gain at 5 kHz | ss_cold | 0.62 dB, not met | -0.5 to 0.5 dB | schematic |
+| gain at 30 kHz minus gain at 5 kHz | tt, ss_hot, ff_hot | 0.19, 0.43, 0.14 dB (earlier bias cell and tgv) | -0.5 to 0.5 dB | schematic |
+| gain at 30 kHz minus gain at 5 kHz | ss_cold | 0.53 dB, not met | -0.5 to 0.5 dB | schematic |
 | rejection at 72 kHz | tt | 56.0 dB | at least 55 dB | schematic |
 | attenuation at 80 kHz | tt | 64.0 dB | at least 45 dB | schematic |
-| HD3, 10 kHz, 1 Vpp | every corner | -60.5 (ss_cold) to -72.5 dBc | at most -60 dBc | schematic |
-| in-band output noise, 0.1 to 36 kHz | ss_hot | 161 uVrms | at most 350 uVrms | model |
-| supply current, running | tt | 258 uA | at most 550 uA | schematic |
+| HD3, 10 kHz, 1 Vpp | ss_cold, ss_hot | -63.3, -70.6 dBc | at most -60 dBc | schematic |
+| in-band output noise, 0.1 to 36 kHz | tt | 156 uVrms | at most 350 uVrms | model |
+| supply current, running | tt | 258 uA (earlier bias cell, 3.58 uA an OTA; each OTA now takes 3.24 uA) | at most 550 uA | schematic |
 | supply current, power-down | ff_hot | 1.2 uA | at most 5 uA | schematic |
 | enable to ready | every corner | 42.9 us | at most 60 us | schematic |
 | output common mode at ready | every corner and 5 mismatch samples | 900.6 to 908.8 mV | 890 to 910 mV | schematic |
