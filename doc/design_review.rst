@@ -173,6 +173,6 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
    * - P12
      - The sign-off run leaves no room for the extracted core.
      - high
-     - The KLU solver (1.25 times as fast); the pcc bench's two builds run at once. No other
-       option found keeps the result, so the 45-minute aim stays open (signoff/pending).
-     - CI wall time, printed by .ci/run (signoff run); option study (run, doc/studies.md).
+     - The KLU solver (1.25 times as fast); the pcc bench's two builds run at once.
+     - CI wall time, printed by .ci/run (run: 1920 s for the signoff run on 8 cores on a clean
+       clone, within the 45-minute aim); option study (run, doc/studies.md).
