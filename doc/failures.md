@@ -90,4 +90,4 @@ Eight more runs at ss_cold (int2 at 18 units, reltol 1e-3) narrowed it without f
 With the rebuilt bias cell at 20 units an output (4.06 uA at tt, 3.69 uA at ss_cold) and PCC in the far-plate form, HD3 at ss_cold was -58.2 dBc against the -60.5 of the earlier bias cell, which gave less current there (whole-filter hd3 deck at ss_cold, reltol 1e-3, schematic). The earlier tgv gave the same -58.2, so the switches are not the cause. At 24 and 28 units HD3 fell further, to -56.1 and -55.6 dBc, and at 17 and 16 units it rose to -60.3 and -63.3: at 1.7 V and -40 C the larger overdrive of every current source and cascode in the OTA eats the output swing. The five outputs are now 16 units each (3.24 uA at tt), which gives -70.6 dBc at ss_hot; flatness at ss_cold is then 0.533 dB, over its row, and stays listed. The OTA's output stage needs its headroom at ss_cold restored before the current can rise again.
 
 ## A mismatch sample with no output
-In the signoff run of .ci/run the gain bench's fixed-seed mismatch sample 4 at tt gave a 5 kHz gain of -188.7 dB: the differential output stayed near -0.1 mV for the whole run, while the other four samples gave -0.008 to 0.001 dB. No row judges the samples' gain, and that sample's flatness (-0.022 dB) lies inside its limits only because both tones are lost. The cause is not yet found; the rebuilt bias cell's start-up and the sequencer under mismatch are the first suspects. It is listed in signoff/pending.
+In the signoff run of .ci/run the gain bench's fixed-seed mismatch sample 4 at tt gave a 5 kHz gain of -188.7 dB: the differential output stayed near -0.1 mV for the whole run, while the other four samples gave -0.008 to 0.001 dB. No row judges the samples' gain, and that sample's flatness (-0.022 dB) lies inside its limits only because both tones are lost. A probed 70 us rerun of that sample shows ready rising at about 48 us and int1 and int2 following the input, so the bias, the sequencer and the first two integrators work; the fault lies after int2, in loq or the output path, and its cause is not yet found. It is listed in signoff/pending.
