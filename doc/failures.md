@@ -84,10 +84,17 @@ tgv (W 1 / 2 um) was 8.8 kohm at ss_cold against 3.7 at tt, so h5's 5.1 pF settl
 ## PCC in its switched form at ss_cold
 The switched form (one plate on vcm, the other charged from its source in one phase and on the integrator's output in the other; int2 with a capacitor for each phase) gives 13.2 dB of HD3 improvement at tt with int2 and int4 at 12 and 11 units of the bias cell and int1 at 26 (-71.9 against -58.7 dBc, `make biassweep`, reltol 1e-3). At ss_cold the same circuit gives -53.7 dBc and the copy without PCC -52.2. Raising int2 to 18 or 22 units, int1 to 34, or int3, int4 and int5 together leaves the filter with PCC between -53.9 and -54.6 dBc at ss_cold, while the copy at int2 = 18 units reaches -58.2 (whole-filter runs at ss_cold, schematic). Probes of every integrator's output at ss_cold show int1 clean (-87 dBc) and the distortion first at int2 (-51 dBc of its own 163 mV).
 
-Eight more runs at ss_cold (int2 at 18 units, reltol 1e-3) narrowed it without finding the cause: the PCC capacitors' on-switches widened to tgv, -53.6 dBc; PCC1 removed, -54.0; PCC2's phase-2 capacitor alone, -55.9; its phase-1 capacitor alone, -56.7; int3, int4 and int5 raised to 24, 16 and 22 units, -55.0; the earlier bias cell and tgv with int2 at 0.6 of the earlier current, -52.3 against -51.9 without PCC. Every switched-PCC variant costs 2 to 4 dB at ss_cold against its copy, and no current brings the filter within the -60 dBc that the hd3 row met with the far-plate form (-60.5). Because that row may not be missed once met, the product keeps the far-plate form (three capacitors of 22, 56 and 16 units), and the switched form stays in the history with these runs. The next attempt is to find the ss_cold mechanism first, with probes of int2's output stage and common mode while the capacitors connect.
+Eight more runs at ss_cold (int2 at 18 units, reltol 1e-3) narrowed it without finding the cause: the PCC capacitors' on-switches widened to tgv, -53.6 dBc; PCC1 removed, -54.0; PCC2's phase-2 capacitor alone, -55.9; its phase-1 capacitor alone, -56.7; int3, int4 and int5 raised to 24, 16 and 22 units, -55.0; the earlier bias cell and tgv with int2 at 0.6 of the earlier current, -52.3 against -51.9 without PCC. Every switched-PCC variant costs 2 to 4 dB at ss_cold against its copy, and no current brings the filter within the -60 dBc that the hd3 row met with the far-plate form (-60.5). Because that row may not be missed once met, the product keeps the far-plate form (three capacitors of 22, 56 and 16 units), and the switched form stays in the history with these runs. The next attempt is to find the ss_cold mechanism first, with probes of int2's output stage and common mode while the capacitors connect. The later runs of the far-plate form at ss_cold (next section) trace its distortion there to the branch switches (tg); the switched form adds tg switches on signal nodes, so the same cause probably bears on it, which has not been run.
 
 ## HD3 at ss_cold falls as the OTA current rises
-With the rebuilt bias cell at 20 units an output (4.06 uA at tt, 3.69 uA at ss_cold) and PCC in the far-plate form, HD3 at ss_cold was -58.2 dBc against the -60.5 of the earlier bias cell, which gave less current there (whole-filter hd3 deck at ss_cold, reltol 1e-3, schematic). The earlier tgv gave the same -58.2, so the switches are not the cause. At 24 and 28 units HD3 fell further, to -56.1 and -55.6 dBc, and at 17 and 16 units it rose to -60.3 and -63.3: at 1.7 V and -40 C the larger overdrive of every current source and cascode in the OTA eats the output swing. The five outputs are now 16 units each (3.24 uA at tt), which gives -70.6 dBc at ss_hot; flatness at ss_cold is then 0.533 dB, over its row, and stays listed. The OTA's output stage needs its headroom at ss_cold restored before the current can rise again.
+With the rebuilt bias cell at 20 units an output (4.06 uA at tt, 3.69 uA at ss_cold) and PCC in the far-plate form, HD3 at ss_cold was -58.2 dBc against the -60.5 of the earlier bias cell, which gave less current there (whole-filter hd3 deck at ss_cold, reltol 1e-3, schematic). At 24 and 28 units HD3 fell further, to -56.1 and -55.6 dBc, and at 17 and 16 units it rose to -60.3 and -63.3. The five outputs are now 16 units each (3.24 uA at tt), which gives -70.6 dBc at ss_hot; flatness at ss_cold is then 0.533 dB, over its row, and stays listed.
+
+The first explanation given here, that the OTA's output stage runs out of headroom at 1.7 V and -40 C, does not hold: the OTA's dc gain stays at 73 to 76 dB over +-0.35 V a side at ss_cold at every current from 2.2 to 4.4 uA (plain ngspice .op and .ac with an ideal common-mode servo), and the crossings run gives 74.5 to 75.0 dB over +-0.25 V a side there. Whole-filter runs at ss_cold with probes on every integrator's output (doc/studies.md, HD3 at ss_cold: where it arises) find the cause:
+- The trend is not the bias cell's: with ideal current sources in its place, 2.95 uA an OTA gives -66.6 dBc and 4.4 uA gives -56.1 dBc.
+- At 16 units int1's own output carries -58 dBc of third harmonic (too little current for its charge), and that distortion partly cancels a larger one that arises after int1; with int1 at 20 or 24 units its output is clean (-66 to -78 dBc) and the filter falls to -59.2 and -57.2 dBc. The -63.3 dBc of the product at ss_cold therefore rests on a cancellation, not on a clean signal path.
+- The distortion after int1 comes from the branch switches (tg, nfet 2 um and pfet 4 um, L 0.35 um): with every tg at 8 um and 8 um the filter gives -65.9 dBc at 4.4 uA an OTA, 9.8 dB better; wider virtual-ground switches (tgv) alone give -56.0 and wider CMFB switches alone -56.7, no change. At 1.8 V with the same ss models, -40 C and 4.4 uA, the filter gives -87.6 dBc: the tg's conductance at 1.7 V and -40 C, where both of its devices work near threshold at mid-supply, sets HD3 at ss_cold.
+
+Fix, not yet made: resize tg for ss_cold at 1.7 V (its on-resistance and its spread over the signal range), then raise int1 to carry its charge and int2 and int3 for flatness; each step needs the hd3, gain and stop benches at every corner and the clock generator's load with the wider gates. Until then the product keeps 16 units and the narrow tg, and the rows stand as listed in signoff/pending.
 
 ## A mismatch sample with no output
 In the signoff run of .ci/run the gain bench's fixed-seed mismatch sample 4 at tt gave a 5 kHz gain of -188.7 dB: the differential output stayed near -0.1 mV for the whole run, while the other four samples gave -0.008 to 0.001 dB. No row judges the samples' gain, and that sample's flatness (-0.022 dB) lies inside its limits only because both tones are lost. A probed 70 us rerun of that sample shows ready rising at about 48 us and int1 and int2 following the input, so the bias, the sequencer and the first two integrators work; the fault lies after int2, in loq or the output path, and its cause is not yet found. It is listed in signoff/pending.

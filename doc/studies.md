@@ -100,6 +100,37 @@ The phase-2 capacitor halves int2's step in phase 2, but the phase-1 capacitor r
 phase 1, every residue grows with the capacitors on the outputs, and int1's phase-1 residue grows
 sevenfold with PCC2's charge. It has not been run on the product's far-plate form.
 
+## HD3 at ss_cold: where it arises
+
+Whole-filter hd3 deck (benches/hd3.sp rewritten by benches/hd3deck.py) at ss_cold: the kit's ss
+section with resistors and capacitors high, 1.7 V, -40 C, reltol 1e-3, PCC in the far-plate form,
+schematic, plain ngspice outside sign-off, one process each. The filter's HD3 is measured on the
+output by benches/tones.py, as the hd3 bench does. int1's HD3 comes from its differential output
+sampled 30 ns before the end of phase 2 over the same 200 us window, an analysis outside the
+project's benches (not committed). "Ideal" means the bias cell replaced by a current source for
+each OTA, switched on by the enable.
+
+| run | OTA currents | change | int1 HD3 (dBc) | filter HD3 (dBc) |
+|---|---|---|---|---|
+| fD | bias cell, 16 units each | none (the product) | -58.5 | -63.3 |
+| fE | int1 at 20 units, others 16 | none | -68.2 | -59.2 |
+| fA | int1 at 24 units, others 16 | none | -77.8 | -57.2 |
+| fB | int1 24, int2 and int3 20, others 16 | none | -79.0 | -56.1 |
+| fC | int1 24, int4 and int5 20, others 16 | none | -74.4 | -56.8 |
+| iA | ideal, 2.95 uA each | none | -58.0 | -66.6 |
+| iB | ideal, 4.4 uA each | none | -76.8 | -56.1 |
+| jA | ideal, 4.4 uA each | tg nfet and pfet 8 um, tgv nfet 12 um and pfet 12 um | -78.0 | -66.4 |
+| kA | ideal, 4.4 uA each | tg nfet and pfet 8 um | -73.5 | -65.9 |
+| kB | ideal, 4.4 uA each | tgv nfet and pfet 12 um | -80.3 | -56.0 |
+| kC | ideal, 4.4 uA each | the OTA's CMFB switches 1.68 um | -79.1 | -56.7 |
+| jB | ideal, 4.4 uA each | vcm source 1 ohm in place of 500 ohm | -72.7 | -56.0 |
+| jC | ideal, 4.4 uA each | vdd 1.8 V | -73.5 | -87.6 |
+
+At ss_cold int1 distorts at 16 units, and its distortion partly cancels one that arises after
+it; with int1 clean the filter reads -56 to -57 dBc whatever the other currents. That second
+distortion is the branch switches' (tg): widening them gains about 10 dB, widening any other
+switch nothing, and 0.1 V more supply removes it (-87.6 dBc).
+
 ## Time-step tolerance
 
 `make reltol` runs the hd3 bench at tt in plain ngspice (the kit's tt library, the options of
