@@ -43,7 +43,8 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
      - Beta multiplier whose resistor is a switched capacitor of MIM units, so the OTA current
        tracks C x fs.
      - bias_dc and startup benches at four corners and three crossings (run); HD3 against OTA
-       current from the model at tt (run); the transistor sweep `make biassweep` (not yet run).
+       current from the model at tt (run); the transistor sweep `make biassweep` (run for the
+       switched form at tt and ss_cold only, see P9).
    * - R5
      - At 5 to 20 uA an OTA settles fully, so PCC shows nothing.
      - high
@@ -148,7 +149,9 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
      - Currents set by HD3 alone, while flatness already fails at ss_cold.
      - high
      - Each current is the largest of the HD3, flatness and charge-table needs. With the far-plate
-       form the five outputs stay at 20 units (4.06 uA at tt).
+       form the five outputs are at 16 units (3.24 uA at tt); at ss_cold int1's distortion there
+       partly cancels the branch switches' (tg), which are to be resized before the currents are
+       chosen again (doc/studies.md, HD3 at ss_cold: where it arises).
      - Gain bench at every corner (signoff run); gain bench at ss_cold with the switched form at
        int2 = 12 units (run: 0.511 dB).
    * - P9
@@ -156,7 +159,8 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
      - high
      - Currents chosen on transistors by `make biassweep`, in steps of one unit (0.2 uA).
      - `make biassweep` (run for the switched form at tt and ss_cold, doc/studies.md; not run at
-       ss_hot and ff_hot, nor for the far-plate form).
+       ss_hot and ff_hot, nor for the far-plate form); whole-filter runs of the far-plate form at
+       ss_cold against int1's and the other currents (run, doc/studies.md).
    * - P10
      - int3 and int5 cannot settle without slewing at any current.
      - medium

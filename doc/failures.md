@@ -91,10 +91,10 @@ With the rebuilt bias cell at 20 units an output (4.06 uA at tt, 3.69 uA at ss_c
 
 The first explanation given here, that the OTA's output stage runs out of headroom at 1.7 V and -40 C, does not hold: the OTA's dc gain stays at 73 to 76 dB over +-0.35 V a side at ss_cold at every current from 2.2 to 4.4 uA (plain ngspice .op and .ac with an ideal common-mode servo), and the crossings run gives 74.5 to 75.0 dB over +-0.25 V a side there. Whole-filter runs at ss_cold with probes on every integrator's output (doc/studies.md, HD3 at ss_cold: where it arises) find the cause:
 - The trend is not the bias cell's: with ideal current sources in its place, 2.95 uA an OTA gives -66.6 dBc and 4.4 uA gives -56.1 dBc.
-- At 16 units int1's own output carries -58 dBc of third harmonic (too little current for its charge), and that distortion partly cancels a larger one that arises after int1; with int1 at 20 or 24 units its output is clean (-66 to -78 dBc) and the filter falls to -59.2 and -57.2 dBc. The -63.3 dBc of the product at ss_cold therefore rests on a cancellation, not on a clean signal path.
+- At 16 units int1's own output carries -58 dBc of third harmonic, which falls as its current rises, and that distortion partly cancels a larger one that arises after int1; with int1 at 20 or 24 units its output is clean (-66 to -78 dBc) and the filter falls to -59.2 and -57.2 dBc. The -63.3 dBc of the product at ss_cold therefore rests on a cancellation, not on a clean signal path.
 - The distortion after int1 comes from the branch switches (tg, nfet 2 um and pfet 4 um, L 0.35 um): with every tg at 8 um and 8 um the filter gives -65.9 dBc at 4.4 uA an OTA, 9.8 dB better; wider virtual-ground switches (tgv) alone give -56.0 and wider CMFB switches alone -56.7, no change. At 1.8 V with the same ss models, -40 C and 4.4 uA, the filter gives -87.6 dBc: the tg's conductance at 1.7 V and -40 C, where both of its devices work near threshold at mid-supply, sets HD3 at ss_cold.
 
 Fix, not yet made: resize tg for ss_cold at 1.7 V (its on-resistance and its spread over the signal range), then raise int1 to carry its charge and int2 and int3 for flatness; each step needs the hd3, gain and stop benches at every corner and the clock generator's load with the wider gates. Until then the product keeps 16 units and the narrow tg, and the rows stand as listed in signoff/pending.
 
 ## A mismatch sample with no output
-In the signoff run of .ci/run the gain bench's fixed-seed mismatch sample 4 at tt gave a 5 kHz gain of -188.7 dB: the differential output stayed near -0.1 mV for the whole run, while the other four samples gave -0.008 to 0.001 dB. No row judges the samples' gain, and that sample's flatness (-0.022 dB) lies inside its limits only because both tones are lost. A probed 70 us rerun of that sample shows ready rising at about 48 us and int1 and int2 following the input, so the bias, the sequencer and the first two integrators work; the fault lies after int2, in loq or the output path, and its cause is not yet found. It is listed in signoff/pending.
+In the signoff run of .ci/run the gain bench's fixed-seed mismatch sample 4 at tt gave a 5 kHz gain of -188.7 dB: the differential output stayed near -0.1 mV for the whole run, while the other four samples gave -0.008 to 0.001 dB. No row judges the samples' gain, and that sample's flatness (-0.022 dB) lies inside its limits only because both tones are lost. A first probed 70 us rerun, which showed int1 and int2 following the input, was run without the kit's ngspice start-up lines (`set ngbehavior=hsa`, `set ng_nomodcheck`) and so drew another mismatch: it was not sample 4. A rerun of signoff's own deck of that sample with those lines (plain ngspice, outside the project; its operating point equals the signoff run's) finds the cause in the wake-up sequencer, not in the analog path: at 38.36 us, in one accepted 5.9 ns trapezoidal time step with clk1 steady, the solution jumps the sequencer's `released` flop (both latches), `int_rst` and every OTA's rstb to their other states, with no node driving them, and trapezoidal ringing follows. `int_rst` rises 5 us after the reset had ended and holds all five integrators at vcm for the rest of the run, while the count goes on and raises ready at 46.7 us; `released` is set only at count 15, so nothing sets it again. With method=gear the same sample keeps `released` and gives -0.0035 dB at 5 kHz. Fix, not yet applied: set `released` at every clk1 edge from count 15 on (rtl/seq.sv), so that a lost state ends the reset within one clock period; in a copy, with `released` forced low at 61 us in sample 1, the present sequencer's output stays dead and the changed one's reset ends at 61.68 us, and the sequencer bench passes on the changed RTL. Also open: no row checks that int_rst stays low while ready is high. It is listed in signoff/pending.
