@@ -17,8 +17,13 @@ rsign sign2 inn 1k
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(sigp2) v(sign2)
+save v(outp) v(outn) v(sigp2) v(sign2) v(xdut.int_rst) v(ready)
 tran 10n 444u 0 50n
 wrdata out.txt v(outp,outn) v(sigp2,sign2)
+* the integrators' reset must stay released from the end of wake-up (about 47 us) to the end
+meas tran rst_max max v(xdut.int_rst) from=100u to=444u
+meas tran ready_min min v(ready) from=100u to=444u
+echo "int_rst_after_wake_v = $&rst_max"
+echo "ready_after_wake_v = $&ready_min"
 .endc
 .end

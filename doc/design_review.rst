@@ -86,7 +86,10 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
        current are saved; the maximum time step is 50 ns.
      - CI wall time, printed by .ci/run (signoff run); the reltol study `make reltol` (run at 1e-3,
        5e-4 and 2.5e-4 with KLU: halving reltol moves HD3 by 0.62 dB from 1e-3 and 0.18 dB from
-       5e-4; the benches stay at 1e-3, listed in signoff/pending; doc/studies.md).
+       5e-4; the benches stay at 1e-3, listed in signoff/pending; doc/studies.md). On the circuit
+       with the resized tg (not the product) the tt figure scatters from -72.5 to -83.7 dBc over
+       reltol 1e-3 to 2.5e-4 and maximum steps of 50 to 5 ns (run, doc/studies.md, Branch switches
+       resized): a settling tolerance is needed before that circuit enters the product.
    * - S1
      - A static 2 pF output load misses the charge that a switched ADC sampling capacitor draws
        every period (0.5 pC against 0.05 pC at 1 Vpp).
@@ -153,7 +156,8 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
        partly cancels the branch switches' (tg), which are to be resized before the currents are
        chosen again (doc/studies.md, HD3 at ss_cold: where it arises).
      - Gain bench at every corner (signoff run); gain bench at ss_cold with the switched form at
-       int2 = 12 units (run: 0.511 dB).
+       int2 = 12 units (run: 0.511 dB); with tg at W 4 / 12 um and 20 units each, 0.378 dB and
+       -68.4 dBc at ss_cold (run, doc/studies.md, Branch switches resized; not in the product).
    * - P9
      - Currents chosen by a model 6.7 dB off, on a coarse sweep of two corners.
      - high

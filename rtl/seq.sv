@@ -42,8 +42,10 @@ module seq #(
             released <= 1'b0;
             ready    <= 1'b0;
         end else begin
-            if (bias_en && count == WIDTH'(BIAS_CYCLES - 1)) released <= 1'b1;
-            if (bias_en && count == WIDTH'(LAST)) ready <= 1'b1;
+            // set again at every edge once due, so a state lost after wake-up
+            // returns within one clock instead of holding the integrators in reset
+            if (bias_en && count >= WIDTH'(BIAS_CYCLES - 1)) released <= 1'b1;
+            if (bias_en && count >= WIDTH'(LAST)) ready <= 1'b1;
         end
     end
 

@@ -94,7 +94,10 @@ The first explanation given here, that the OTA's output stage runs out of headro
 - At 16 units int1's own output carries -58 dBc of third harmonic, which falls as its current rises, and that distortion partly cancels a larger one that arises after int1; with int1 at 20 or 24 units its output is clean (-66 to -78 dBc) and the filter falls to -59.2 and -57.2 dBc. The -63.3 dBc of the product at ss_cold therefore rests on a cancellation, not on a clean signal path.
 - The distortion after int1 comes from the branch switches (tg, nfet 2 um and pfet 4 um, L 0.35 um): with every tg at 8 um and 8 um the filter gives -65.9 dBc at 4.4 uA an OTA, 9.8 dB better; wider virtual-ground switches (tgv) alone give -56.0 and wider CMFB switches alone -56.7, no change. At 1.8 V with the same ss models, -40 C and 4.4 uA, the filter gives -87.6 dBc: the tg's conductance at 1.7 V and -40 C, where both of its devices work near threshold at mid-supply, sets HD3 at ss_cold.
 
-Fix, not yet made: resize tg for ss_cold at 1.7 V (its on-resistance and its spread over the signal range), then raise int1 to carry its charge and int2 and int3 for flatness; each step needs the hd3, gain and stop benches at every corner and the clock generator's load with the wider gates. Until then the product keeps 16 units and the narrow tg, and the rows stand as listed in signoff/pending.
+A fix was found and is not in the product: tg at nfet W 4 and pfet W 12 um (L 0.35), 0.76 to 1.45 kohm over 0.65 to 1.15 V at ss_cold against 1.4 to 3.9 kohm, with the five bias outputs at 20 units, gives -68.4 dBc and a flatness of 0.378 dB at ss_cold, and -72.5, -65.3 and -71.8 dBc at tt, ss_hot and ff_hot (whole-filter hd3 and gain decks, reltol 1e-3, maximum step 50 ns, schematic; doc/studies.md, Branch switches resized). It stays out because the same runs showed that the hd3 bench's tolerance, not the circuit, sets the resized filter's HD3 at tt (next entry), where the model stands 5.0 dB from the benches' figure, over its 3 dB goal.
+
+## HD3 at tt not settled by the bench's tolerance
+On the resized circuit (tg W 4 / 12 um, 20 units) the hd3 deck at tt gives -72.53 dBc at reltol 1e-3 and a maximum step of 50 ns (the benches' setting), -79.97 dBc at reltol 5e-4, and -83.70 dBc at reltol 1e-3 with a maximum step of 10 ns (plain ngspice, schematic), and -78.54 dBc at reltol 2.5e-4 and -76.39 dBc with a 5 ns step: the settings scatter it over 11 dB without settling. Once the tg no longer distorts, the solver's error in each phase is larger than the circuit's own third harmonic at tt, so the bench's figure there is not the circuit's. The model gives -77.5 dBc for the same circuit (model bench, signoff sim at tt), 5.0 dB from the benches' 50 ns figure, so the model goal (within 3 dB), which needs a settled transistor figure, cannot be judged on that circuit; the product keeps the narrow tg and 16 units until the bench's tolerance settles. With a 10 ns maximum step the resized circuit reads -67.67, -66.14 and -73.31 dBc at ss_cold, ss_hot and ff_hot. The product's circuit reads -64.80 dBc at tt with a 10 ns step against -65.06 in the signoff run, so the step does not set its tt figure (the other corners were not rerun). The model's HD3 comes entirely from the OTAs' large-signal transfer (with a linear transfer it gives -103.7 dBc; with the gain curve flat, -77.7), and it is converged in its own steps (-77.3 dBc at 200 and 400 steps a phase).
 
 ## A mismatch sample with no output
-In the signoff run of .ci/run the gain bench's fixed-seed mismatch sample 4 at tt gave a 5 kHz gain of -188.7 dB: the differential output stayed near -0.1 mV for the whole run, while the other four samples gave -0.008 to 0.001 dB. No row judges the samples' gain, and that sample's flatness (-0.022 dB) lies inside its limits only because both tones are lost. A first probed 70 us rerun, which showed int1 and int2 following the input, was run without the kit's ngspice start-up lines (`set ngbehavior=hsa`, `set ng_nomodcheck`) and so drew another mismatch: it was not sample 4. A rerun of signoff's own deck of that sample with those lines (plain ngspice, outside the project; its operating point equals the signoff run's) finds the cause in the wake-up sequencer, not in the analog path: at 38.36 us, in one accepted 5.9 ns trapezoidal time step with clk1 steady, the solution jumps the sequencer's `released` flop (both latches), `int_rst` and every OTA's rstb to their other states, with no node driving them, and trapezoidal ringing follows. `int_rst` rises 5 us after the reset had ended and holds all five integrators at vcm for the rest of the run, while the count goes on and raises ready at 46.7 us; `released` is set only at count 15, so nothing sets it again. With method=gear the same sample keeps `released` and gives -0.0035 dB at 5 kHz. Fix, not yet applied: set `released` at every clk1 edge from count 15 on (rtl/seq.sv), so that a lost state ends the reset within one clock period; in a copy, with `released` forced low at 61 us in sample 1, the present sequencer's output stays dead and the changed one's reset ends at 61.68 us, and the sequencer bench passes on the changed RTL. Also open: no row checks that int_rst stays low while ready is high. It is listed in signoff/pending.
+In the signoff run of .ci/run the gain bench's fixed-seed mismatch sample 4 at tt gave a 5 kHz gain of -188.7 dB: the differential output stayed near -0.1 mV for the whole run, while the other four samples gave -0.008 to 0.001 dB. No row judges the samples' gain, and that sample's flatness (-0.022 dB) lies inside its limits only because both tones are lost. A first probed 70 us rerun, which showed int1 and int2 following the input, was run without the kit's ngspice start-up lines (`set ngbehavior=hsa`, `set ng_nomodcheck`) and so drew another mismatch: it was not sample 4. A rerun of signoff's own deck of that sample with those lines (plain ngspice, outside the project; its operating point equals the signoff run's) finds the cause in the wake-up sequencer, not in the analog path: at 38.36 us, in one accepted 5.9 ns trapezoidal time step with clk1 steady, the solution jumps the sequencer's `released` flop (both latches), `int_rst` and every OTA's rstb to their other states, with no node driving them, and trapezoidal ringing follows. `int_rst` rises 5 us after the reset had ended and holds all five integrators at vcm for the rest of the run, while the count goes on and raises ready at 46.7 us; `released` is set only at count 15, so nothing sets it again. With method=gear the same sample keeps `released` and gives -0.0035 dB at 5 kHz. Fix: `released` is set at every clk1 edge from count 15 on and `ready` at every edge from count 23 on (rtl/seq.sv), so that a lost state ends within one clock period; in a copy, with `released` forced low at 61 us in sample 1, the present sequencer's output stays dead and the changed one's reset ends at 61.68 us, and the sequencer bench passes on the changed RTL. The gain bench now prints the highest int_rst and the lowest ready from 100 us to its end, judged by the rows reset_released (every corner and the five mismatch samples) and ready_held.

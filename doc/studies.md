@@ -131,6 +131,86 @@ it; with int1 clean the filter reads -56 to -57 dBc whatever the other currents.
 distortion is the branch switches' (tg): widening them gains about 10 dB, widening any other
 switch nothing, and 0.1 V more supply removes it (-87.6 dBc).
 
+## Branch switches resized
+
+The same whole-filter hd3 deck, and the gain deck, with the branch switch (tg) typed out at other
+widths (L 0.35 um kept) and the bias cell typed out at other unit counts, PCC in the far-plate
+form, schematic, plain ngspice outside sign-off, one process each, reltol 1e-3 and maximum step
+50 ns unless the row says otherwise. These runs are studies: the product keeps tg at W 2 / 4 um
+and 16 units (doc/failures.md, HD3 at tt not settled by the bench's tolerance).
+
+The tg's on-resistance at ss_cold (1.7 V, -40 C), 10 mV across it, plain ngspice .op:
+
+| tg nfet / pfet W (um) | 0.6 V | 0.8 V | 0.9 V | 1.0 V | 1.1 V | 1.3 V | gate area (um2) |
+|---|---|---|---|---|---|---|---|
+| 2 / 4 (product) | 1422 | 2769 | 3924 | 3831 | 2806 | 1812 | 2.1 |
+| 3 / 9 | 914 | 1677 | 1969 | 1648 | 1183 | 765 | 4.2 |
+| 4 / 12 | 662 | 1202 | 1429 | 1225 | 884 | 572 | 5.6 |
+| 6 / 12 | 423 | 807 | 1153 | 1190 | 883 | 572 | 6.3 |
+| 8 / 8 | 314 | 632 | 1139 | 1675 | 1329 | 862 | 5.6 |
+| 4 / 16 | 661 | 1138 | 1182 | 926 | 661 | 428 | 7.0 |
+
+Its two devices both work near threshold at mid-supply, so the resistance peaks near 0.9 V; a
+pfet three times the nfet gives the flattest curve over the signal's 0.65 to 1.15 V. The tg bench
+(signoff sim) gives 1446 ohm at most at ss_cold for W 4 / 12 um and 557 to 1037 ohm at the other
+corners. Each tg gate then carries about 10 fC on its nfet and 20 fC on its pfet for a full clock
+swing at tt, about 0.34 pF equivalent for the 31 pfets on one phase, under the 1.5 pF that the
+clkgen bench loads each phase with.
+
+Whole filter, PCC in the far-plate form:
+
+| run | tg (um) | units int1..int5 | corner | tolerance | filter HD3 (dBc) | flatness (dB) |
+|---|---|---|---|---|---|---|
+| fD (earlier) | 2 / 4 | 16 each | ss_cold | 1e-3 | -63.3 | 0.533 |
+| earlier | 2 / 4 | 20 each | ss_cold | 1e-3 | -58.2 | 0.349 |
+| a | 6 / 12 | 16 each | ss_cold | 1e-3 | -63.98 | |
+| g | 6 / 12 | 16 each | ss_cold | 1e-3 | | 0.545 |
+| b | 4 / 12 | 16 each | ss_cold | 1e-3 | -64.92 | |
+| c | 8 / 8 | 16 each | ss_cold | 1e-3 | no output (earlier sequencer; not probed) | |
+| d | 6 / 12 | 20 each | ss_cold | 1e-3 | -67.72 | |
+| f | 6 / 12 | 20 each | ss_cold | 1e-3 | | 0.380 |
+| e | 4 / 12 | 20 each | ss_cold | 1e-3 | -68.36 | |
+| h | 4 / 12 | 20 each | ss_cold | 1e-3 | | 0.378 |
+| i | 4 / 12 | 20 each | tt | 1e-3 | -72.53 | |
+| j | 4 / 12 | 20 each | ss_hot | 1e-3 | -65.31 | |
+| k | 4 / 12 | 20 each | ff_hot | 1e-3 | -71.83 | |
+| p | 4 / 12 | 26 20 20 20 20 | tt | 1e-3 | -68.89 | |
+| q | 4 / 12 | 30 20 20 20 20 | tt | 1e-3 | -68.28 | |
+| v | 4 / 12 | 26 20 20 24 20 | tt | 1e-3 | -67.98 | |
+| u | 4 / 12 | 26 20 20 20 20 | ss_cold | 1e-3 | -63.67 | |
+| s | 4 / 12 | 26 20 20 20 20 | ss_hot | 1e-3 | -64.38 | |
+| w | 4 / 12 | 26 20 20 24 20 | ss_hot | 1e-3 | -62.56 | |
+| x | 4 / 12 | 20 each, vcm source 1 ohm | tt | 1e-3 | -67.66 | |
+| r5 | 4 / 12 | 20 each | tt | reltol 5e-4 | -79.97 | |
+| T5 | 4 / 12 | 20 each | ss_cold | reltol 5e-4 | -65.89 | |
+| T6 | 4 / 12 | 20 each | ss_hot | reltol 5e-4 | -63.89 | |
+| T4 | 4 / 12 | 20 each | tt | maximum step 10 ns | -83.70 | |
+| T1 | 4 / 12 | 20 each | tt | reltol 2.5e-4 | -78.54 | |
+| T10 | 4 / 12 | 20 each | ss_cold | maximum step 10 ns | -67.67 | |
+| T11 | 4 / 12 | 20 each | ss_hot | maximum step 10 ns | -66.14 | |
+| T12 | 4 / 12 | 20 each | ff_hot | maximum step 10 ns | -73.31 | |
+| T8 | 4 / 12 | 20 each | tt | maximum step 5 ns | -76.39 | |
+| O1 | 2 / 4 (product) | 16 each | tt | maximum step 10 ns | -64.80 | |
+
+With tg at W 4 / 12 um and 20 units an OTA, flatness at ss_cold falls to 0.378 dB and HD3 at
+ss_cold to -68.4 dBc at the benches' tolerance, against 0.533 dB and -63.3 dBc of the product;
+the wider tg alone does not help flatness (0.545 dB at 16 units). More current in int1 than in
+the others makes HD3 worse at every corner (runs p, q, s, u, v, w). At tt no tolerance tried settles
+the figure: -72.5 (reltol 1e-3, 50 ns step), -80.0 (5e-4), -78.5 (2.5e-4), -83.7 (10 ns step) and
+-76.4 dBc (5 ns step), runs i, r5, T1, T4 and T8. The circuit's own third harmonic at tt lies
+under the solver's error there, somewhere below about -72 dBc, and the model's -77.5 dBc lies
+inside that scatter. At ss_cold and ss_hot, where the circuit distorts more, reltol 5e-4 moves the
+figure by 2.5 and 1.4 dB towards the row, and with a 10 ns step the four corners read -83.7,
+-67.7, -66.1 and -73.3 dBc, at least 6.1 dB inside the row. The product's circuit reads -64.80 dBc at tt with a 10 ns step (run O1) against
+-65.06 in the signoff run, so its figures are not set by the step, and its model (-67.4 dBc)
+stays within 2.6 dB of it.
+
+The switched form of PCC (sections of commit "PCC in its switched form with one current an OTA")
+with tg W 4 / 12 um, int1 to int5 at 26, 12, 18, 11 and 16 units, at ss_cold: -56.81 dBc with
+PCC (run l) against -51.41 dBc without (run m), 5.4 dB of improvement, but under the hd3 row's
+-60 dBc, and flatness 0.547 dB (run n). With the narrow tg the same circuit gave -53.73 and
+-52.20 dBc there (HD3 against the amplifier currents).
+
 ## Time-step tolerance
 
 `make reltol` runs the hd3 bench at tt in plain ngspice (the kit's tt library, the options of
