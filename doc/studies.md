@@ -136,7 +136,7 @@ switch nothing, and 0.1 V more supply removes it (-87.6 dBc).
 The same whole-filter hd3 deck, and the gain deck, with the branch switch (tg) typed out at other
 widths (L 0.35 um kept) and the bias cell typed out at other unit counts, PCC in the far-plate
 form, schematic, plain ngspice outside sign-off, one process each, reltol 1e-3 and maximum step
-50 ns unless the row says otherwise. These runs are studies: the product keeps tg at W 2 / 4 um
+50 ns unless the row says otherwise. Runs a to g ran with the sequencer before its repair (released set only at count 15), the later runs with the repaired one. These runs are studies: the product keeps tg at W 2 / 4 um
 and 16 units (doc/failures.md, HD3 at tt not settled by the bench's tolerance).
 
 The tg's on-resistance at ss_cold (1.7 V, -40 C), 10 mV across it, plain ngspice .op:
@@ -154,7 +154,7 @@ Its two devices both work near threshold at mid-supply, so the resistance peaks 
 pfet three times the nfet gives the flattest curve over the signal's 0.65 to 1.15 V. The tg bench
 (signoff sim) gives 1446 ohm at most at ss_cold for W 4 / 12 um and 557 to 1037 ohm at the other
 corners. Each tg gate then carries about 10 fC on its nfet and 20 fC on its pfet for a full clock
-swing at tt, about 0.34 pF equivalent for the 31 pfets on one phase, under the 1.5 pF that the
+swing at tt, about 0.34 pF equivalent for 31 pfets, about half of the filter's 62 tg, on one phase (an estimate from that count), under the 1.5 pF that the
 clkgen bench loads each phase with.
 
 Whole filter, PCC in the far-plate form:
