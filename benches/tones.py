@@ -1,6 +1,6 @@
 """Figures of the whole-filter tone benches from the differential output
-sampled once a clock period, at the rising edge of clk1 (where the output is
-valid), over a coherent window.
+sampled once a clock period, 30 ns before clk2 starts to fall, while int5
+holds and no switch moves, over a coherent window.
 
     python3 benches/tones.py hd3|gain|stop [RUN_FOLDER]
 
@@ -19,6 +19,11 @@ from benches.spectrum import MeasurementError, gain_db, harmonic_dbc, read_colum
 FS = 600e3
 PERIOD = 1 / FS
 
+# clk2 starts to fall half the 20 ns non-overlap before each clk1 edge (benches/common.spice);
+# the read keeps 30 ns clear of it, because the early phase-2 switches open about 6 ns before
+# the edge and the output then recovers from their charge injection
+READ_LEAD = 10e-9 + 30e-9
+
 # first sample (in clock periods from t = 0), samples, and tones as cycles in the window
 WINDOWS = {
     "hd3": (201, 120, {"tone": 2}),
@@ -27,17 +32,18 @@ WINDOWS = {
 }
 
 
-def window(data, bench):
+def window(data, bench, lead=READ_LEAD):
     first, count, _ = WINDOWS[bench]
-    instants = (first + np.arange(count)) * PERIOD
+    instants = (first + np.arange(count)) * PERIOD - lead
     out = sample(data[:, 0], data[:, 1], instants)
     src = sample(data[:, 2], data[:, 3], instants) if data.shape[1] >= 4 else None
     return out, src
 
 
-def figures(bench, data):
+def figures(bench, data, lead=READ_LEAD):
+    """The bench's figures, read `lead` seconds before each clk1 edge."""
     _, _, tones = WINDOWS[bench]
-    out, src = window(data, bench)
+    out, src = window(data, bench, lead)
     if bench == "hd3":
         k = tones["tone"]
         return {

@@ -64,3 +64,41 @@ def test_gain_needs_the_source(tmp_path):
     data = np.loadtxt(write(tmp_path / "out.txt", sine(5e3, 0.05)))
     with pytest.raises(MeasurementError):
         tones.figures("gain", data)
+
+
+def edge_spike(held, width=25e-9, gain=0.4):
+    """A held staircase of `held` (changing at each clk1 edge) with a spike of
+    gain times the level cubed from 5 ns before to `width` after each edge, as
+    signal-dependent charge injection gives."""
+    def out(t):
+        level = held(np.floor(t / T) * T)
+        since = t - np.round(t / T) * T
+        return level + np.where((since > -5e-9) & (since < width), gain * level ** 3, 0.0)
+    return out
+
+
+def test_the_read_keeps_clear_of_the_clock_edge(tmp_path):
+    # the spike's third harmonic is about -33 dBc when the read falls on the edge
+    path = tmp_path / "out.txt"
+    t = np.arange(0, 560e-6, 2.5e-9)
+    out = edge_spike(sine(10e3, 0.5))
+    np.savetxt(path, np.array([t, out(t)]).T)
+    data = np.loadtxt(path)
+    fig = tones.figures("hd3", data)
+    assert fig["fundamental_mv"] == pytest.approx(500.0, rel=2e-2)
+    assert fig["hd3_dbc"] < -100
+    assert tones.figures("hd3", data, lead=0.0)["hd3_dbc"] > -40
+
+
+def test_the_read_is_before_the_edge_not_after(tmp_path):
+    # the value held in phase 2 is read; one read after the edge takes the next period's value
+    path = tmp_path / "out.txt"
+    t = np.arange(0, 560e-6, 2.5e-9)
+    held = lambda t: np.where(np.mod(np.floor(t / T), 2) == 0, 0.1, -0.1)
+    np.savetxt(path, np.array([t, held(t)]).T)
+    data = np.loadtxt(path)
+    before = tones.window(data, "hd3")[0]
+    after = tones.window(data, "hd3", lead=-tones.READ_LEAD)[0]
+    first = tones.WINDOWS["hd3"][0]
+    assert before[0] == pytest.approx(0.1 if (first - 1) % 2 == 0 else -0.1)
+    assert after[0] == pytest.approx(-before[0])
