@@ -24,6 +24,8 @@ NFET_W, NFET_L = 4, 2
 SC_UNITS_PER_REF = 4.8
 HOLD_UNITS_PER_REF = 12
 PG_HOLDS = 4
+SENSE_UNITS = 2
+LOAD_STACK = 4
 CAP_SIDE = 10.2
 COLW = 300
 
@@ -113,19 +115,24 @@ def schematic(path, plan, source="design/currents.json"):
     sheet.fet(x3, y3 + 200, "MPDP", "pfet_01v8", 0.42, 0.5, "pg", "en", "vdd", "vdd", "pg to vdd when off")
     sheet.fet(x3, y3 + 300, "MPDN", "nfet_01v8", 0.42, 0.5, "ng", "enb", "vss", "vss", "ng to vss when off")
 
-    # start-up
+    # start-up: a copy of the core current against a weak load; y is high, and the kick on,
+    # whenever the core current is below a tenth to a fifth of its final value (at enable, on a supply
+    # ramp, and after the clocks stop while en is high), and low once the core runs
     x4 = x3 + COLW * 2
-    sheet.text(x4, y3 - 120, "start-up, off once the core runs", 0.35)
-    sheet.fet(x4, y3, "MCY", "pfet_01v8_lvt", 0.42, 8, "y", "pg", "vdd", "vdd",
-              "0.42 / 8: slow copy sets y once running")
-    sheet.fet(x4, y3 + 100, "MRY", "nfet_01v8", 0.42, 0.5, "y", "enb", "vss", "vss", "clears y in power-down")
-    sheet.fet(x4, y3 + 200, "MCYC", "nfet_01v8", 4, 4, "vss", "y", "vss", "vss",
-              "4 / 4: y hold, kick lasts past the final current")
-    sheet.fet(x4, y3 + 300, "MNOP1", "pfet_01v8", 0.42, 0.5, "xm", "y", "vdd", "vdd", "x = nor(y, enb)")
-    sheet.fet(x4, y3 + 400, "MNOP2", "pfet_01v8", 0.42, 0.5, "x", "enb", "xm", "vdd")
-    sheet.fet(x4, y3 + 500, "MNON1", "nfet_01v8", 0.42, 0.5, "x", "y", "vss", "vss")
-    sheet.fet(x4, y3 + 600, "MNON2", "nfet_01v8", 0.42, 0.5, "x", "enb", "vss", "vss")
-    sheet.fet(x4, y3 + 700, "MSU", "nfet_01v8", 0.42, 1, "pg", "x", "ng", "vss", "0.42 / 1: kick from pg into ng")
+    sheet.text(x4, y3 - 120, "start-up, senses the core current, off once the core runs", 0.35)
+    for i in range(SENSE_UNITS):
+        sheet.fet(x4, y3 + 100 * i, f"MSN_{i}", "nfet_01v8", NFET_W, NFET_L, "y", "ng", "vss", "vss",
+                  f"{NFET_W} / {NFET_L}: copies of MN1, {SENSE_UNITS} units sink the ng-branch current, "
+                  "1.4 to 2.7 uA over the corners, 4.6 times the load or more" if i == 0 else None)
+    yl = y3 + 100 * SENSE_UNITS
+    chain = ["vdd"] + [f"yl{k}" for k in range(1, LOAD_STACK)] + ["y"]
+    for k in range(LOAD_STACK):
+        sheet.fet(x4, yl + 100 * k, f"MLY{k}", "pfet_01v8", 0.42, 8, chain[k + 1], "enb", chain[k], "vdd",
+                  f"0.42 / 8, {LOAD_STACK} in series: weak load, 0.24 to 0.46 uA over the corners; "
+                  "0.42 / 20 has no valid model at ss" if k == 0 else None)
+    yr = yl + 100 * LOAD_STACK
+    sheet.fet(x4, yr, "MRY", "nfet_01v8", 0.42, 0.5, "y", "enb", "vss", "vss", "clears y in power-down")
+    sheet.fet(x4, yr + 100, "MSU", "nfet_01v8", 0.42, 1, "pg", "y", "ng", "vss", "0.42 / 1: kick from pg into ng")
     # outputs, each a count of bias units
     x1 = x0 + COLW * 4
     sheet.text(x1, y0 - 120, "outputs, copies of the bias unit", 0.35)

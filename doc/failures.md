@@ -15,7 +15,10 @@ The replica's folding node collapsed to 0.19 V. Its tail was two units instead o
 The small-signal gain over +-0.25 V of swing dropped to 63.6 dB at ss_hot with the PMOS cascode bias diode at 0.42/4. The strong-inversion diode's overdrive rises with temperature, so the folding node sat 0.415 V below vdd. The diodes are now 0.42/2.5 (PMOS) and 0.42/7 (NMOS), giving at least 71.6 dB at every corner at ib = 1 uA.
 
 ## Bias stuck at zero with enable high from the start
-An operating point solved with en high left the start-up node at vdd and the beta multiplier at 50 pA. The start-up node is held only by capacitance. It is now cleared while en is low, and every bench starts with en low (the datasheet requires en low while vdd ramps). The cell still cannot recover by itself from a collapse while en stays high.
+An operating point solved with en high left the start-up node at vdd and the beta multiplier at 50 pA. The start-up node is held only by capacitance. It is now cleared while en is low, and every bench starts with en low (the datasheet requires en low while vdd ramps). That cell could not recover by itself from a collapse while en stayed high (next entry).
+
+## Bias does not restart after the clocks stop
+With en high and the clocks stopped, the switched-capacitor resistor stops, s charges through MN2 and the core current falls as about 1/t: ib1 reads 0.11 uA after 20 us, 0.011 uA after 100 us and 0.001 uA after 1 ms at tt (restart bench). The one-shot start-up (nor(y, enb), y cleared only while en is low) stays off, so the core restarts on its own loop gain alone, slower the longer the stop: 8.5 us after 20 us, 16.8 us after 100 us, 31.0 us after 300 us, and after 1 ms ib1 is still 0.016 uA 35 us after the clocks return. The start-up now senses the core current: two copies of MN1 pull y low against a weak load of four pfet_01v8 0.42 / 8 in series, and y drives the kick device, so the kick is on whenever the core current is below a tenth to a fifth of its final value. The cell restarts in 6.8 us at tt after 20 us and 7.7 us after 1 ms.
 
 ## Bias mirror headroom
 pfet_01v8 mirror units needed 1.24 V of source-gate voltage at 0.3 uA, which left the core NMOS about 0.2 V of Vds at 1.7 V, ss_cold. The mirror now uses pfet_01v8_lvt units.

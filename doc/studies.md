@@ -273,3 +273,59 @@ two solvers agree within 0.09 dB (-67.35 and -67.44 dBc). Device bypass moves HD
 HD5 by 11 dB, and a longer maximum step or the gear method move the output as much as halving
 reltol, so none of them is used. No option found here brings a whole-filter run down by more
 than the solver's factor.
+
+## A bias that restarts
+
+The design review's third round (V5) found that the bias start-up acted only at enable or a
+supply ramp: with en high and the clocks stopped, the core current collapses and the one-shot
+start-up stays off. The start-up now senses the core current (xschem/bias_sch.py): two copies of
+MN1 (4 / 2) pull a node y low against a weak load of four pfet_01v8 0.42 / 8 in series, gated by
+enb; y is the kick device's gate, so the kick is on whenever the core current is below a tenth to
+a fifth of its final value (the copies carry 4.6 to 11 times the load's current over the corners,
+from the ng-branch currents of the biasout runs and the load's current at each corner's process
+and temperature), and off once the core runs. In
+power-down the load is off and MRY holds y at vss.
+
+The restart bench (benches/restart.sp, figures by benches/restart.py) starts the cell, stops both
+clocks low for 12 periods (20 us) from 30 us with en high, restarts them, and reads the time from
+the restart until ib1 (into the OTA's ib diode) stays within 10% of its final value; ib1 during the
+stop is its mean over the stop's last three periods. A longer stop is set with `--at nstop=N`
+(periods). All figures are from the schematic, `signoff sim signoff/blellipticfilter.toml restart
+--corner C -j1` (runs restart_C and restart_rows_C); the one-shot cell's runs were made on the
+circuit before the change (runs restart_C_oldcell).
+
+| corner | ib1 before the stop (uA) | ib1 in the stop (uA) | restart (us) | one-shot cell: ib1 in the stop (uA) | restart (us) |
+|---|---|---|---|---|---|
+| tt | 3.252 | 0.324 | 6.83 | 0.109 | 8.51 |
+| ss_cold | 2.950 | 0.197 | 5.21 | 0.073 | 6.95 |
+| ss_hot | 4.323 | 0.240 | 7.58 | 0.139 | 8.49 |
+| ff_hot | 3.368 | 0.459 | 7.69 | 0.144 | 10.14 |
+
+A 20 us stop does not show the fault: the one-shot cell's current falls as about 1/t and is still
+2 to 5% of final when the clocks return, from where the core's own loop gain restarts it. Longer
+stops at tt (runs restart_tt_long, restart_tt_oldcell_mid and restart_tt_oldcell_long):
+
+| stop | ib1 in the stop (uA) | restart (us) | one-shot cell: ib1 in the stop (uA) | restart (us) |
+|---|---|---|---|---|
+| 20 us | 0.324 | 6.83 | 0.109 | 8.51 |
+| 100 us | 0.316 | 7.58 | 0.0112 | 16.77 |
+| 300 us | 0.313 | 7.63 | 0.0032 | 30.96 |
+| 1 ms | 0.312 | 7.67 | 0.0010 | none (0.016 uA 35 us after the restart) |
+
+The row bias_restart_long_stop (1 ms) reads 7.67 us at tt, 6.04 at ss_cold, 7.72 at ss_hot and
+9.23 at ff_hot (runs restart_rows_C). While the clocks are stopped the start-up holds the core
+at 5 to 14% of its final current instead of letting it fall to zero.
+
+Other rows on the new cell (schematic): startup bench 13.39 us at tt (5.95 after enable; run
+startup_tt2), 14.29 us at ss_cold (6.01; run startup_ss_cold), 14.28 and 12.69 us at ff, 1.7 V,
+-40 and 85 C (run startup_ff_low), the supply ramp the later each time; the one-shot cell read
+8.62 us at tt and 11.39 us at ss_cold (runs startup_tt_oldcell, startup_ss_cold_oldcell). The
+kick now ends at a tenth to a fifth of the final current and the core approaches from below, which is
+slower than the one-shot kick that lasted past the final current; one sense unit instead of two,
+or three or two load devices instead of four, gave 13.45 to 13.51 us at ss_cold
+(runs varA/B/C_startup_ss_cold), less than 0.9 us better, so the two-unit, four-load form stays. biasout: output error 0.367% at tt and 0.688% at ff_hot (0.41 and 0.53% at ff, 1.7 V,
+-40 and 85 C), the same as the one-shot cell's 0.367% at tt; the cell's own current 3.39 uA at tt
+(3.05 with the one-shot cell; the load carries the difference) and 3.61 uA at ff_hot. pd at tt:
+0.806 uA, output common mode 899.98 mV, differential 0 mV, as with the one-shot cell. The planted
+fault bias_no_startup (kick device's gate on vss) leaves the startup bench at 1000 us at tt (run
+startup_tt_fault).
