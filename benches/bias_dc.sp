@@ -29,6 +29,8 @@ xl5 ib5 0 otaload
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save i(vdd) i(v.xl1.vsense) i(v.xl2.vsense) i(v.xl3.vsense) i(v.xl4.vsense) i(v.xl5.vsense) v(ib1)
 tran 10n 45u
 

@@ -31,6 +31,8 @@ xl5 ib5 0 otadiode
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 let k = 0
 while k < nref
   set unit = "@m.xdut.xmp3_{$&k}.msky130_fd_pr__pfet_01v8_lvt[id]"

@@ -31,6 +31,8 @@ cl8 p2eb 0 1p
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(vdd) i(vsup)
 tran 0.5n 20u
 let half = v(vdd)[0]/2

@@ -3,9 +3,8 @@
 * with every switch open at power-up most capacitor plates float, and the operating point
 * fails without a path to ground: 10 Gohm from each node draws at most 0.2 nA a node
 .options rshunt=1e10
-* the kit's standard-cell netlists carry no junction or wiring capacitance, and their latches
-* then resolve wrongly at the time steps of the analog circuit: 10 fF on every node stands in
-.options cshunt=1e-14
+* the sequencer's nets carry 10 fF each in its own netlist (rtl/seq.mk); no shunt capacitance
+* on the filter's nodes, which would load the clock phases and the virtual grounds
 * klu takes the same time steps as the default sparse solver and factors the whole filter's
 * matrix faster (1.25 to 1.5 times the transient's speed); no deck that includes this file runs
 * .noise, which klu breaks

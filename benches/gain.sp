@@ -17,6 +17,8 @@ rsign sign2 inn 1k
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save v(outp) v(outn) v(sigp2) v(sign2) v(xdut.int_rst) v(ready)
 tran 10n 444u 0 50n
 wrdata out.txt v(outp,outn) v(sigp2,sign2)

@@ -15,6 +15,8 @@ rsign sign inn 1k
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save v(outp) v(outn) i(vdd)
 tran 10n 534u 0 50n
 meas tran iavg avg i(vdd) from=335u to=533u

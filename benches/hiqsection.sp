@@ -60,6 +60,8 @@ rsign sign inn 1k
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save v(xdut.xs1.vgp) v(xdut.xs1.vgn) v(xdut.xhq.vg2p) v(xdut.xhq.vg2n) v(xdut.xhq.vg3p) v(xdut.xhq.vg3n)
 tran 10n 260u 0 20n
 wrdata vg.txt v(xdut.xs1.vgp,xdut.xs1.vgn) v(xdut.xhq.vg2p,xdut.xhq.vg2n) v(xdut.xhq.vg3p,xdut.xhq.vg3n)

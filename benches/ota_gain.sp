@@ -79,6 +79,8 @@ lsrv srv xo.ctrl {lbig}
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save v(xb.pg) i(vsib)
 tran 10n 40u
 * six whole periods after start-up; a measure that finds nothing leaves vpg undefined, and the

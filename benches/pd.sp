@@ -14,6 +14,8 @@ rsign sign inn 1k
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save i(vdd) v(outp) v(outn)
 tran 10n 20u 0 50n
 meas tran iavg avg i(vdd) from=5u to=20u

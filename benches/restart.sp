@@ -39,6 +39,8 @@ xl5 ib5 0 otadiode
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save i(v.xl1.vsense) v(run)
 
 * uic: every node starts at zero; 21 periods after the restart (85 us in all)

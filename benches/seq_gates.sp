@@ -28,6 +28,8 @@ cl4 ready 0 20f
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save v(vdd) v(clk) v(rstn) v(bias_en) v(int_rst) v(clk_en) v(ready) i(vsup)
 tran 2n 50u
 let half = v(vdd)[0]/2

@@ -37,6 +37,8 @@ xlr5 ra5 0 otaload
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save i(v.xle1.vsense) i(v.xlr1.vsense)
 
 * uic: every node starts at zero

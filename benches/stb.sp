@@ -102,6 +102,8 @@ xl52 vdd vss vcm ib52 cklo ckhi ckhi cklo rst stbloop cf={cf52} cvg={cvg52} cout
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 
 * bias transient: 27 periods; pg and the currents averaged over the last three whole periods,
 * and the currents over the three before them to see that they have settled

@@ -16,6 +16,8 @@ rsign sign2 inn 1k
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save v(outp) v(outn) v(sigp2) v(sign2)
 tran 10n 459u 0 50n
 wrdata out.txt v(outp,outn) v(sigp2,sign2)

@@ -40,6 +40,8 @@ cs sc 0 3p
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 op
 let r1 = 1m/abs(i(vb1))
 let r2 = 1m/abs(i(vb2))

@@ -12,6 +12,8 @@ rsign inn vcmsrc 1k
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 save v(en) v(ready) v(outp) v(outn)
 tran 10n 116u 0 50n
 wrdata out.txt v(en) v(ready) v(outp) v(outn)

@@ -76,6 +76,16 @@ def section_f0(section):
     return np.max(np.abs(s)) / (2 * np.pi)
 
 
+def first_order_pole(section):
+    """Frequency (Hz) of a first-order section's real pole; its second-order form
+    [b0, b1, 0, 1, a1, 0] also has a root at z = 0, which is no pole of the section."""
+    if abs(section[2]) > 1e-12 or abs(section[5]) > 1e-12:
+        raise ValueError("not a first-order section: %s" % (list(section),))
+    z_pole = -section[4] / section[3]
+    s_pole = 2 * FS * (z_pole - 1) / (z_pole + 1)
+    return abs(s_pole) / (2 * np.pi)
+
+
 def sec1_branches(c):
     return [
         Branch("s1a", "x", "int1", "f1", c["s1a"]),
@@ -433,7 +443,7 @@ def main(argv=None):
         zeros = np.roots(sec[:3]) if name != "sec1" else np.roots(sec[:2])
         fz = ", ".join("%.1f kHz" % (abs(np.angle(zz)) * FS / 2 / np.pi / 1e3) for zz in zeros if np.angle(zz) >= 0)
         if name == "sec1":
-            print("  sec1  first order, pole %.1f kHz, zero at z = -1" % (section_f0(sec) / 1e3))
+            print("  sec1  first order, pole %.1f kHz, zero at z = -1" % (first_order_pole(sec) / 1e3))
         else:
             print("  %-5s f0 %.1f kHz, Q %.2f, zeros %s" % (name, section_f0(sec) / 1e3, section_q(sec), fz))
 

@@ -183,7 +183,7 @@ def compose(name, header, netlist, body, control):
     lines = (MODEL / f"{name}.sp").read_text().splitlines()
     end = lines.index(".end")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:end] + body
-                     + [".control", "set num_threads=1"] + control + [".endc", ".end"]) + "\n"
+                     + [".control", "set num_threads=1", "set ng_nomodcheck"] + control + [".endc", ".end"]) + "\n"
 
 
 def bias_deck(header, netlist, gates):

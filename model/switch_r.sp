@@ -19,6 +19,8 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 .control
 set num_threads=1
+* the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)
+set ng_nomodcheck
 op
 let rtg = -0.001/i(vsig)
 let rtgv = -0.001/i(vvg)

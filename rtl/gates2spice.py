@@ -3,6 +3,13 @@
 
 Pin order comes from the kit's own .subckt lines; VPWR and VPB go to vdd, VGND and VNB to vss.
 Any statement, cell, pin or net that cannot be mapped stops the conversion and nothing is written.
+With --net-cap C each signal net of the module, ports included and supplies excluded, gets one
+capacitor C to vss, an estimate of its wiring and the pins' junctions, which the kit's cell
+netlists leave out. With --cell-cap C the cells are written out again after the module, each
+used cell once as a copy named capcell_NAME (NAME: the cell's name after the library prefix, so
+that the copy is not taken for a kit cell) with C from each of its internal nodes to its ground pin,
+and the instances use those copies: the kit's cells carry no junction capacitance, and a latch's
+internal node then holds a charge below ngspice's charge tolerance.
 """
 
 import argparse
@@ -41,6 +48,50 @@ def read_cell_pins(path):
     if not cells:
         raise ConversionError(f"no .subckt found in {path}")
     return cells
+
+
+def read_cell_bodies(path, names):
+    """The device lines of each named .subckt of a SPICE library, continuation lines joined."""
+    with open(path) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    bodies, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) >= 2 and words[1] in names:
+            current = words[1]
+            bodies[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("*"):
+            bodies[current].append(line.strip())
+    missing = sorted(name for name in names if not bodies.get(name))
+    if missing:
+        raise ConversionError(f"no devices for cell {missing[0]} in {path}")
+    return bodies
+
+
+def copy_name(cell):
+    return "capcell_" + cell.rsplit("__", 1)[-1]
+
+
+def cell_with_caps(cell, pins, body, cap):
+    """A copy of a kit cell with cap from each internal node to its ground pin VGND."""
+    if "VGND" not in pins:
+        raise ConversionError(f"cell {cell} has no VGND pin for its internal capacitance")
+    internal = []
+    for line in body:
+        words = line.split()
+        if not words[0][0] in "Xx":
+            raise ConversionError(f"cell {cell}: cannot read device line '{line[:60]}'")
+        first_param = next((i for i, w in enumerate(words) if "=" in w), len(words))
+        for node in words[1:first_param - 1]:
+            if node not in pins and node not in internal:
+                internal.append(node)
+    lines = [f".subckt {copy_name(cell)} {' '.join(pins)}", f"* copy of {cell}"] + body
+    lines += [f"cint{i} {node} VGND {cap}" for i, node in enumerate(internal)]
+    return lines + [".ends"]
 
 
 def strip_comments(text):
@@ -156,7 +207,7 @@ def net_name(expression, nets, where):
     return f"{spice_name(name)}_{index}"
 
 
-def convert(netlist_text, cells, top, port_order):
+def convert(netlist_text, cells, top, port_order, net_cap=None, cell_bodies=None, cell_cap=None):
     ports, nets, instances = parse_netlist(netlist_text, top)
     if sorted(ports) != sorted(port_order):
         raise ConversionError(f"module ports {ports} differ from the requested {port_order}")
@@ -193,8 +244,19 @@ def convert(netlist_text, cells, top, port_order):
                 nodes.append(net_name(connections[pin], nets, f"instance {name} pin {pin}"))
             else:
                 raise ConversionError(f"instance {name}: pin {pin} of {cell} has no connection")
-        lines.append(f"{instance_name} {' '.join(nodes)} {cell}")
+        lines.append(f"{instance_name} {' '.join(nodes)} {cell if cell_cap is None else copy_name(cell)}")
+    if net_cap is not None:
+        signal_nets = sorted({node for node in taken if node not in ("vdd", "vss")})
+        lines.append(f"* {net_cap} on each of the {len(signal_nets)} signal nets: wiring and junctions")
+        lines += [f"cnet_{node} {node} vss {net_cap}" for node in signal_nets]
     lines.append(".ends")
+    if cell_cap is not None:
+        used = sorted({cell for cell, _, _ in instances})
+        if len({copy_name(cell) for cell in used}) != len(used):
+            raise ConversionError("two cells would share the name of their copy")
+        lines.append(f"* copies of the kit's cells with {cell_cap} on each internal node")
+        for cell in used:
+            lines += cell_with_caps(cell, cells[cell], cell_bodies[cell], cell_cap)
     return "\n".join(lines) + "\n"
 
 
@@ -205,16 +267,25 @@ def main(argv=None):
     parser.add_argument("--cells", required=True, help="SPICE library of the standard cells")
     parser.add_argument("--top", required=True, help="module to convert")
     parser.add_argument("--ports", nargs="+", required=True, help="port order of the .subckt line")
+    parser.add_argument("--net-cap", help="capacitance from each signal net to vss, e.g. 10f")
+    parser.add_argument("--cell-cap", help="capacitance from each internal node of a cell to its ground, e.g. 1f")
     args = parser.parse_args(argv)
 
     try:
+        for flag, value in (("--net-cap", args.net_cap), ("--cell-cap", args.cell_cap)):
+            if value is not None and not re.fullmatch(r"\d+(\.\d+)?(f|p|e-\d+)", value):
+                raise ConversionError(f"{flag} {value}: not a capacitance such as 10f")
         cells = read_cell_pins(args.cells)
         try:
             with open(args.netlist) as handle:
                 text = handle.read()
         except OSError as error:
             raise ConversionError(f"cannot read {args.netlist}: {error.strerror}")
-        spice = convert(text, cells, args.top, args.ports)
+        bodies = None
+        if args.cell_cap is not None:
+            _, _, instances = parse_netlist(text, args.top)
+            bodies = read_cell_bodies(args.cells, {cell for cell, _, _ in instances if cell in cells})
+        spice = convert(text, cells, args.top, args.ports, args.net_cap, bodies, args.cell_cap)
     except ConversionError as error:
         if os.path.exists(args.output):
             os.remove(args.output)

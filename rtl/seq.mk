@@ -11,6 +11,11 @@ build/seq/seq.v: $(SEQ_SOURCES) rtl/synth.tcl rtl/seq.mk
 	TMPDIR=/tmp SEQ_SOURCES='$(SEQ_SOURCES)' SEQ_LIBERTY='$(SEQ_LIBERTY)' SEQ_DONT_USE='$(SEQ_DONT_USE)' \
 		SEQ_BUFFER='$(SEQ_BUFFER)' SEQ_NETLIST='$@' yosys -q -l build/seq/synth.log -c rtl/synth.tcl
 
+# the kit's cell netlists carry no junction or wiring capacitance, and their latches then resolve
+# wrongly at the time steps of the analog circuit (a node's charge falls under ngspice's default
+# charge tolerance of 1e-14 C): 10 fF on each of the sequencer's nets and on each internal node of
+# its cells (copies of the kit's cells, written into build/seq/seq.spice) stands in, on the
+# sequencer only, so that the filter's own nodes and clock phases carry no added load
 build/seq/seq.spice: build/seq/seq.v rtl/gates2spice.py $(SEQ_CELL_SPICE)
 	$(PYTHON) rtl/gates2spice.py $< $@ --cells $(SEQ_CELL_SPICE) --top seq \
-		--ports clk rstn bias_en int_rst clk_en ready
+		--ports clk rstn bias_en int_rst clk_en ready --net-cap 10f --cell-cap 10f

@@ -64,3 +64,29 @@ def test_pcc_wiring_follows_the_design():
         assert (words[1], words[2]) == ((pos, neg) if pcc["sign"] > 0 else (neg, pos)), line
         driven = f"p{pcc['driven_phase']}"
         assert words[6] == driven, line
+
+
+def _design_module():
+    sys.path.insert(0, str(ROOT / "design"))
+    try:
+        import design as module
+    finally:
+        sys.path.pop(0)
+    return module
+
+
+def test_first_order_pole_known_answer():
+    design = _design_module()
+    fc = 22.4e3
+    wc = 2 * 3.141592653589793 * fc
+    p = (2 * design.FS - wc) / (2 * design.FS + wc)
+    assert design.first_order_pole([1, 1, 0, 1, -p, 0]) == pytest.approx(fc, rel=1e-9)
+    with pytest.raises(ValueError):
+        design.first_order_pole([1, 2, 1, 1, -1.2, 0.5])
+
+
+def test_sec1_pole_printed_is_the_real_pole(design_run):
+    proc, _ = design_run
+    line = next(l for l in proc.stdout.splitlines() if l.strip().startswith("sec1"))
+    pole_khz = float(re.search(r"pole ([\d.]+) kHz", line).group(1))
+    assert 15 < pole_khz < 30, line

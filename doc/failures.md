@@ -104,3 +104,13 @@ On the resized circuit (tg W 4 / 12 um, 20 units) the hd3 deck at tt gives -72.5
 
 ## A mismatch sample with no output
 In the signoff run of .ci/run the gain bench's fixed-seed mismatch sample 4 at tt gave a 5 kHz gain of -188.7 dB: the differential output stayed near -0.1 mV for the whole run, while the other four samples gave -0.008 to 0.001 dB. No row judges the samples' gain, and that sample's flatness (-0.022 dB) lies inside its limits only because both tones are lost. A first probed 70 us rerun, which showed int1 and int2 following the input, was run without the kit's ngspice start-up lines (`set ngbehavior=hsa`, `set ng_nomodcheck`) and so drew another mismatch: it was not sample 4. A rerun of signoff's own deck of that sample with those lines (plain ngspice, outside the project; its operating point equals the signoff run's) finds the cause in the wake-up sequencer, not in the analog path: at 38.36 us, in one accepted 5.9 ns trapezoidal time step with clk1 steady, the solution jumps the sequencer's `released` flop (both latches), `int_rst` and every OTA's rstb to their other states, with no node driving them, and trapezoidal ringing follows. `int_rst` rises 5 us after the reset had ended and holds all five integrators at vcm for the rest of the run, while the count goes on and raises ready at 46.7 us; `released` is set only at count 15, so nothing sets it again. With method=gear the same sample keeps `released` and gives -0.0035 dB at 5 kHz. Fix: `released` is set at every clk1 edge from count 15 on and `ready` at every edge from count 23 on (rtl/seq.sv), so that a lost state ends within one clock period; in a copy, with `released` forced low at 61 us in sample 1, the present sequencer's output stays dead and the changed one's reset ends at 61.68 us, and the sequencer bench passes on the changed RTL. The gain bench now prints the highest int_rst and the lowest ready from 100 us to its end, judged by the rows reset_released (every corner and the five mismatch samples) and ready_held.
+
+## Sequencer miscounts with capacitance on its nets only
+The third design review (V4) found that ngspice's cshunt, 10 fF on every node of a whole-filter deck, delays clkgen's late edges by 21 to 28 ns against the clkgen bench and loads every virtual ground. With cshunt removed and 10 fF on each of the sequencer's 29 nets only (rtl/gates2spice.py --net-cap), the wake bench at tt (signoff sim, schematic) raised ready about 22 us after enable instead of about 43 us and the sequencer counted wrong: the latch nodes inside the kit's flops still carry no capacitance, and those are the nodes whose charge falls under ngspice's charge tolerance (entry Sequencer miscounts in ngspice). The sequencer's netlist now also carries copies of the kit's cells with 10 fF on each internal node (--cell-cap), written into build/seq/seq.spice at build time; the filter's own nodes carry none.
+
+## PCC in its switched form, sized by its equation (third attempt)
+The third design review (V1) asked for PCC in the switched form of plan section 6 at int2 and int4, PCC1 switched from the filter input, each C_P from a closed-form charge-compensation equation with the site's real on-phase load and the C_P v_out term. Built on the per-branch switches and the sequencer-only shunt, with the five OTAs at 16 bias units (runs of 2026-12-25 on a branch of that work that was lost with its machine before it landed; the figures are those runs' reports, schematic, reltol 1e-3):
+- pcc bench at tt: -57.14 dBc with PCC against -67.76 dBc without, so PCC costs 10.62 dB; with the PCC capacitors' switches widened to nfet / pfet W 6 / 18 and 13 / 39 um, -57.02 dBc with PCC, no change.
+- hd3 bench at ss_cold: -51.23 dBc, int1's own output -62.85 dBc; the hd3 row (-60 dBc), met by the far-plate form, is missed.
+- gain bench at ss_cold: flatness 0.311 dB, passband gain -0.225 dB.
+The widened switches leave the figure where it was, so the switches' resistance does not bound it. What bounds it is the charge each capacitor takes back: in the switched form C_P must be charged to the output's own level (C_P v_out) in its on-phase, and at int2 and int4 the output's swing and phase differ from the source's, so most of the charge handed over is drawn back, and the difference lands on the OTA in the phase whose end the next stage samples. The design script's charge table showed the same before the build (best residues of 99% and 96% at int1 and int4, entry PCC gate missed at int1 and int4). This is the third recorded attempt at the switched form (the first: commit "PCC in its switched form with one current an OTA", entry PCC in its switched form at ss_cold, with its eight runs; the second: the same circuit with tg at W 4 / 12 um, doc/studies.md, Branch switches resized, runs l to n); the product keeps the far-plate form, which holds every row met today, and the pcc_improvement row stays listed with its best figure.
