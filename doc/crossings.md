@@ -14,7 +14,37 @@ are:
 benches/crossings.toml also holds tt and the sign-off corner ss_cold (ss, 1.7 V, -40 C, high), for
 single block runs at those corners.
 
-## Blocks changed with the bias cell of unit outputs, the wider tgv and the ota biased from the bias cell
+## Blocks changed with the restarting bias
+
+Run once each with `signoff sim benches/crossings.toml BENCH --corner
+ff_hot_low,ss_cold_fastpass,ff_cold_low,ff_hot_slowpass`, on the schematic netlists of build/xschem
+with the start-up that senses the core current and design/currents.json at 16 units an output
+(commit "Sequencer-only shunt capacitance ..."; the ota_gain bench biases the ota from ib2, as
+below). The restart bench stops the clocks for 20 us with en high.
+
+| bench | figure | ff_hot_low | ss_cold_fastpass | ff_cold_low | ff_hot_slowpass | limit |
+|---|---|---|---|---|---|---|
+| bias_dc | output current (uA) | 3.33 | 2.23 | 2.26 | 4.42 | |
+| bias_dc | bias own current (uA) | 3.43 | 2.33 | 2.41 | 4.60 | |
+| bias_dc | output ripple, peak to peak (%) | 5.43 | 6.89 | 6.37 | 6.34 | |
+| bias_dc | supply current with en low (nA) | 13.6 | 0.24 | 0.24 | 13.8 | |
+| biasout | reference unit current (uA) | 0.207 | 0.140 | 0.141 | 0.275 | |
+| biasout | largest output error against its count of units (%) | 0.53 | 0.16 | 0.41 | 0.57 | at most 3 |
+| startup | start-up time, the later of supply ramp and enable (us) | 12.69 | 15.27 | 14.28 | 10.92 | at most 20 |
+| startup | start-up time after enable (us) | 5.95 | 7.61 | 6.03 | 4.31 | |
+| restart | bias current in the clock stop (uA) | 0.308 | 0.197 | 0.267 | 0.460 | |
+| restart | clocks' restart to bias current within 10% (us) | 8.46 | 5.96 | 6.75 | 7.58 | at most 20 |
+| ota_gain | ota bias current from ib2 (uA) | 3.34 | 2.24 | 2.26 | 4.42 | |
+| ota_gain | dc gain at zero output (dB) | 75.0 | 74.6 | 74.5 | 76.8 | |
+| ota_gain | least dc gain over +-0.25 V a side (dB) | 72.9 | 74.0 | 73.9 | 75.8 | at least 60 |
+| ota_gain | ota supply current, bias output not counted (uA) | 43.4 | 28.7 | 29.1 | 57.8 | |
+
+No block misses a row at these crossings. The start-up is slower than with the one-shot start-up
+(12.69 against 10.97 us at ff_hot_low), because the kick now ends before the core reaches its final
+current and the core finishes from below; the slowest, 15.27 us at ss_cold_fastpass, keeps 4.7 us
+to its row.
+
+## Blocks changed with the bias cell of unit outputs, the wider tgv and the ota biased from the bias cell (earlier run)
 
 Run once each, on the schematic netlists of build/xschem as they stood with design/currents.json at
 20 units an output (the run of this table). The ota_gain bench biases the ota from the bias cell's
