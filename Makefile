@@ -15,12 +15,13 @@ setup:
 netlists: $(XSCHEM_NETLISTS) build/seq/seq.spice netlist/capbanks.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/subckt_params.py
 	@mkdir -p $(HOME)/.xschem build/xschem
 	@rm -f $@
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
 		-o ../build/xschem -N $*.spice $*.sch >/dev/null 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
+	@$(PYTHON) xschem/subckt_params.py xschem/$*.sym $@ || { rm -f $@; exit 1; }
 
 include rtl/seq.mk
 

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {2 / 0.35: ron < 4.5 k at ss_cold, 3 pF in 13 ns} 460 -210 0 0 0.2 0.2 {}
-T {4 / 0.35: pfet twice nfet for flat ron} 460 -330 0 0 0.2 0.2 {}
+T {wn / 0.35, default 2 (narrow minimum): ron < 4.5 k at ss_cold; each branch sets wn for its capacitor} 460 -210 0 0 0.2 0.2 {}
+T {wp / 0.35, default 4; branches take wp = 3 wn, the flattest ron over 0.65 to 1.15 V} 460 -330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 120 -360 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} 120 -330 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} 120 -280 0 0 {name=p3 lab=ck}
@@ -14,7 +14,7 @@ C {devices/iopin.sym} 120 -200 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 120 -170 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M1
 L=0.35
-W=2
+W=wn
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 420 -170 0 1 {name=l3 lab=b}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -320 0 0 {name=M2
 L=0.35
-W=4
+W=wp
 nf=1
 mult=1
 model=pfet_01v8_lvt

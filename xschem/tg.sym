@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname wn=@wn wp=@wp"
+template="name=x1 wn=2 wp=4"
 }
 V {}
 S {}

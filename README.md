@@ -101,7 +101,7 @@ and int5 holds in phase 2, when the ADC samples it.
 | block | file | content |
 |---|---|---|
 | ota | xschem/ota.sch | folded cascode, NMOS input pair, switched-capacitor CMFB with a replica reference, preset while rst is high; about 13 times its ib in all |
-| tg, tgv | xschem/tg.sch, tgv.sch | transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um; tgv (virtual-ground side) W 3 and 6 um, 2.6 kohm at ss_cold |
+| tg, tgv | xschem/tg.sch, tgv.sch | transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um; tg (signal side) W given per branch by its parameters wn and wp (default 2 / 4 um; bottom-plate-sampled branches 2 / 6 to 8 / 24 um, R x C at most 4.25 ns at ss_cold); tgv (virtual-ground side) W 3 and 6 um, 2.6 kohm at ss_cold |
 | clkgen | xschem/clkgen.sch | early and late phases with complements, static when clk_en is low |
 | bias | xschem/bias.sch | beta multiplier with a switched-capacitor resistor of MIM units and start-up; a reference branch of five W 1 / L 8 pfet units (0.2025 uA each at tt) and one output an OTA, each a count of the same units from design/currents.json (16, 3.24 uA at tt) |
 | seq | rtl/seq.sv | wake-up sequencer, synthesised by Yosys to sky130_fd_sc_hd and written as SPICE |
@@ -109,7 +109,9 @@ and int5 holds in phase 2, when the ADC samples it.
 | blellipticfilter | netlist/blellipticfilter.spice | top cell |
 
 The schematics of ota, clkgen and bias are typed out by the scripts beside them
-(`xschem/*_sch.py`); tg and tgv are drawn by hand.
+(`xschem/*_sch.py`); tg and tgv are drawn by hand. xschem writes no parameters on the .subckt
+line of the cell it netlists as the top (top_is_subckt), so `make netlists` appends those of the
+symbol's template (tg's wn and wp) with xschem/subckt_params.py.
 
 ## Bench conditions
 

@@ -136,8 +136,8 @@ switch nothing, and 0.1 V more supply removes it (-87.6 dBc).
 The same whole-filter hd3 deck, and the gain deck, with the branch switch (tg) typed out at other
 widths (L 0.35 um kept) and the bias cell typed out at other unit counts, PCC in the far-plate
 form, schematic, plain ngspice outside sign-off, one process each, reltol 1e-3 and maximum step
-50 ns unless the row says otherwise. Runs a to g ran with the sequencer before its repair (released set only at count 15), the later runs with the repaired one. These runs are studies: the product keeps tg at W 2 / 4 um
-and 16 units (doc/failures.md, HD3 at tt not settled by the bench's tolerance).
+50 ns unless the row says otherwise. Runs a to g ran with the sequencer before its repair (released set only at count 15), the later runs with the repaired one. These runs are studies: the product then kept tg at W 2 / 4 um (its switches are now sized per
+branch, next section) and 16 units (doc/failures.md, HD3 at tt not settled by the bench's tolerance).
 
 The tg's on-resistance at ss_cold (1.7 V, -40 C), 10 mV across it, plain ngspice .op:
 
@@ -210,6 +210,62 @@ with tg W 4 / 12 um, int1 to int5 at 26, 12, 18, 11 and 16 units, at ss_cold: -5
 PCC (run l) against -51.41 dBc without (run m), 5.4 dB of improvement, but under the hd3 row's
 -60 dBc, and flatness 0.547 dB (run n). With the narrow tg the same circuit gave -53.73 and
 -52.20 dBc there (HD3 against the amplifier currents).
+
+## Branch switches sized per branch
+
+The signal-side switch cell tg takes its widths as parameters (wn, wp, default 2 / 4 um, L 0.35
+um), and each branch subcircuit passes its instance's widths to its four tg (netlist/branches.spice).
+A plain ngspice sweep outside the project's benches (ss, -40 C, 1.7 V, 1 mV across, 0.65 to 1.15 V
+in 5 mV steps) gives the tg's highest on-resistance as 3.10 kohm at 2 / 6 um, 1.45 at 4 / 12 and
+0.70 at 8 / 24 um, about 5.7 kohm um over the nfet width with the pfet three times the nfet. Each
+bottom-plate-sampled branch takes the nfet width on a 0.5 um grid whose R x C with its nominal
+capacitor is nearest 3.5 ns, at least 2 / 6 um; the tracked-and-held branch h3 and the PCC far
+plates (br_p), which are not bottom-plate sampled, keep 2 / 4 um. The tg bench (schematic,
+`signoff sim ... tg`, runs tg_ssc and tg_tt) prints each branch's R x C with the corner's
+capacitor, 14% above nominal at ss_cold:
+
+| branch | C nominal (pF) | tg nfet / pfet W (um) | R x C ss_cold (ns) | R x C tt (ns) |
+|---|---|---|---|---|
+| s1a | 0.92 | 2 / 6 (minimum) | 3.26 | 1.35 |
+| s1b | 1.12 | 2 / 6 (minimum) | 3.99 | 1.65 |
+| s1d | 2.04 | 3.5 / 10.5 | 3.92 | 1.68 |
+| h1 | 4.60 | 7.5 / 22.5 | 3.92 | 1.73 |
+| h5 | 5.11 | 8 / 24 | 4.08 | 1.80 |
+| h6 | 1.53 | 2.5 / 7.5 | 4.25 | 1.78 |
+| h2 | 3.68 | 6 / 18 | 3.94 | 1.74 |
+| h7 | 0.20 | 2 / 6 (minimum) | 0.73 | 0.30 |
+| l1 | 2.66 | 4.5 / 13.5 | 3.87 | 1.69 |
+| l5 | 1.84 | 3 / 9 | 4.19 | 1.77 |
+| l2 | 2.76 | 4.5 / 13.5 | 4.02 | 1.75 |
+| l4 | 1.53 | 2.5 / 7.5 | 4.25 | 1.78 |
+| h3 (tracked and held) | 1.84 | 2 / 4 | 8.85 | |
+| pcc_int1 (far plate) | 2.25 | 2 / 4 | 10.81 | |
+| pcc_int2 (far plate) | 5.73 | 2 / 4 | 27.52 | |
+| pcc_int4 (far plate) | 1.64 | 2 / 4 | 7.86 | |
+
+The last four rows are not bench figures: the 2 / 4 um cell's 4.20 kohm from the sweep above
+times the bench's ss_cold capacitor. l3 is unswitched.
+
+Runs on this circuit (schematic, `signoff sim signoff/blellipticfilter.toml BENCH --corner NAME -j1`,
+the gain bench with `--samples 0`, which leaves out its mismatch samples at that corner;
+one process each):
+
+| run | bench | corner | figures |
+|---|---|---|---|
+| tg_ssc | tg | ss_cold | branch_switch_rc 4.25 ns (h6, l4; row at most 4.5); rc_tgv_h5 16.68 ns (row at most 38) |
+| tg_tt | tg | tt | branch_switch_rc 1.80 ns; rc_tgv_h5 7.63 ns |
+| gain_ssc | gain | ss_cold | gain at 5 kHz -0.093 dB, at 30 kHz 0.340 dB, flatness 0.433 dB (row within 0.5); int_rst after wake-up 0.2 mV, ready 1.7 V |
+| hd3_ssc | hd3 | ss_cold | HD3 -62.72 dBc, HD5 -87.37 dBc, SNDR 62.4 dB, fundamental 492 mV, idd 212.9 uA |
+
+h5's path through its tg at 8 / 24 um and one tgv is 16.7 ns at ss_cold, against 26.3 ns that the
+row gave for two tgv (doc/crossings.md) and 34.6 ns computed for the narrow tg (4.20 kohm) and one
+tgv (2.57 kohm). At ss_cold
+the filter reads HD3 -62.72 dBc, against -63.3 dBc with every tg at 2 / 4 um (run fD above) and
+-64.92 with every tg at 4 / 12 um (run b), all at 16 units an OTA: the per-branch sizes do not
+improve HD3 at ss_cold, where, as the HD3 study above found, int1's own distortion at 16 units
+partly cancels the switches'. With int1 clean (more current in int1) the sizes have not been run;
+hd3 at tt, ss_hot and ff_hot and the model bench have not been run on this circuit either. The
+model still takes one tg resistance (the 2 / 4 um cell's) for every branch.
 
 ## Time-step tolerance
 
