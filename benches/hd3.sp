@@ -13,6 +13,10 @@ vsign sign 0 sin(0.9 {-ampl} {ftone})
 rsigp sigp inp 1k
 rsign sign inn 1k
 
+* the time-step tolerance of the hd3 and pcc benches: at the other benches' 1e-3 halving it moved
+* HD3 by more than 0.5 dB (doc/studies.md, Time-step tolerance)
+.options reltol=5e-4
+
 .control
 set num_threads=1
 * the kit's model check stops a plain run at ss on the bias cell's long narrow pfets (negative pclm)

@@ -12,8 +12,9 @@ MODELS = {"n": ("nfet_01v8", "nmos"), "nl": ("nfet_01v8_lvt", "nmos"),
 
 # groups of devices: (group label, [(name, kind, D, G, S, B, W, L, nf, comment)])
 # capacitors: (name, "c", top, bottom, W, L, comment)
-# every width below is multiplied by this: the bias cell delivers ib = 4 uA, and equal
-# current densities keep every overdrive and so the swing of the 1 uA design
+# every width below is multiplied by this: sized for ib = 4 uA, equal current densities keep every
+# overdrive and so the swing of the 1 uA design; the bias cell delivers 3.24 uA at tt to int2..int5
+# (16 units) and 4.86 uA to int1 (24 units), so the overdrives sit a little under the 4 uA design's
 CURRENT_SCALE = 4
 
 GROUPS = [
@@ -25,7 +26,7 @@ GROUPS = [
         ("MPC0R", "p", "vbp", "vbpc", "pr", "vdd", 2, 0.5, 1, "cascode: MP0 sees MP1's vsd"),
         ("MPC0", "p", "vbpc", "vbpc", "vdd", "vdd", 0.42, 2.5, 1, "strong-inversion diode: vsd of MP1 0.2 to 0.33 V"),
         ("MP3", "p", "vbnc", "vbp", "vdd", "vdd", 4, 2, 1, "1 unit to vbnc"),
-        ("MNC0", "n", "vbnc", "vbnc", "vss", "vss", 0.42, 7, 1, "strong-inversion diode: vds of MN1 0.25 to 0.35 V"),
+        ("MNC0", "n", "vbnc", "vbnc", "vss", "vss", 0.42, 7, 1, "strong-inversion diode: vds of MN1 0.24 V at tt, 0.19 at ss_cold (16 units)"),
     ]),
     ("input pair and tail", [
         ("MT", "n", "tail", "ib", "vss", "vss", 1, 4, 4, "tail 4 units"),
@@ -39,8 +40,8 @@ GROUPS = [
         ("MPC2", "p", "outn", "vbpc", "fn", "vdd", 2, 0.5, 2, "low vdsat cascode"),
         ("MNC1", "n", "outp", "vbnc", "xp", "vss", 2, 0.5, 2, "low vdsat cascode"),
         ("MNC2", "n", "outn", "vbnc", "xn", "vss", 2, 0.5, 2, "low vdsat cascode"),
-        ("MN1", "n", "xp", "ctrl", "vss", "vss", 2, 4, 2, "cmfb sink, wide: vdsat 0.15 V"),
-        ("MN2", "n", "xn", "ctrl", "vss", "vss", 2, 4, 2, "cmfb sink, wide: vdsat 0.15 V"),
+        ("MN1", "n", "xp", "ctrl", "vss", "vss", 2, 4, 2, "cmfb sink, wide: vdsat 0.115 V at tt, 0.088 at ss_cold (16 units)"),
+        ("MN2", "n", "xn", "ctrl", "vss", "vss", 2, 4, 2, "cmfb sink, wide: vdsat 0.115 V at tt, 0.088 at ss_cold (16 units)"),
     ]),
     ("cmfb reference: half-size replica of one side", [
         ("MPR", "p", "fr", "vbp", "vdd", "vdd", 4, 2, 2, "half of MP1"),
