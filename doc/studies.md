@@ -256,16 +256,21 @@ one process each):
 | tg_tt | tg | tt | branch_switch_rc 1.80 ns; rc_tgv_h5 7.63 ns |
 | gain_ssc | gain | ss_cold | gain at 5 kHz -0.093 dB, at 30 kHz 0.340 dB, flatness 0.433 dB (row within 0.5); int_rst after wake-up 0.2 mV, ready 1.7 V |
 | hd3_ssc | hd3 | ss_cold | HD3 -62.72 dBc, HD5 -87.37 dBc, SNDR 62.4 dB, fundamental 492 mV, idd 212.9 uA |
+| gain_ssc_base | gain | ss_cold | the circuit before (commit 7c7c28b, every tg 2 / 4 um), same benches: gain at 5 kHz -0.103 dB, at 30 kHz 0.435 dB, flatness 0.538 dB (row missed) |
+| hd3_ssc_base | hd3 | ss_cold | the circuit before: HD3 -64.40 dBc, HD5 -100.31 dBc, SNDR 64.0 dB, idd 212.5 uA |
 
 h5's path through its tg at 8 / 24 um and one tgv is 16.7 ns at ss_cold, against 26.3 ns that the
 row gave for two tgv (doc/crossings.md) and 34.6 ns computed for the narrow tg (4.20 kohm) and one
-tgv (2.57 kohm). At ss_cold
-the filter reads HD3 -62.72 dBc, against -63.3 dBc with every tg at 2 / 4 um (run fD above) and
--64.92 with every tg at 4 / 12 um (run b), all at 16 units an OTA: the per-branch sizes do not
-improve HD3 at ss_cold, where, as the HD3 study above found, int1's own distortion at 16 units
-partly cancels the switches'. With int1 clean (more current in int1) the sizes have not been run;
-hd3 at tt, ss_hot and ff_hot and the model bench have not been run on this circuit either. The
-model still takes one tg resistance (the 2 / 4 um cell's) for every branch.
+tgv (2.57 kohm).
+
+At ss_cold, all at 16 units an OTA, the per-branch sizes bring flatness from 0.538 dB (missed) to
+0.433 dB (met), and take HD3 from -64.40 to -62.72 dBc and HD5 from -100.3 to -87.4 dBc. A
+likely cause, not probed: with the switches' distortion smaller, less of int1's own distortion
+at 16 units is cancelled (HD3 at ss_cold: where it arises, above). The row (at most -60 dBc) is
+still met. The sizes have not been
+run with int1 clean (more current in int1), nor at tt, ss_hot and ff_hot, nor in the mismatch
+samples, nor through the model bench; the model still takes one tg resistance (the 2 / 4 um
+cell's) for every branch.
 
 ## Time-step tolerance
 
