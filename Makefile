@@ -59,9 +59,10 @@ hiqsection: setup netlists
 biassweep: setup netlists
 	$(PYTHON) benches/biassweep.py --corners tt,ss_cold,ss_hot,ff_hot --jobs 2 $(SETS)
 
-# hd3 at reltol 1e-3, 5e-4 and 2.5e-4 at once (three processes, about 50 minutes), outside sign-off
+# hd3 at the hd3 deck's reltol 5e-4 and at half of it, at once (two processes, about 60 minutes),
+# outside sign-off
 reltol: setup netlists
-	$(PYTHON) benches/reltol.py 1e-3 5e-4 2.5e-4
+	$(PYTHON) benches/reltol.py 5e-4 2.5e-4
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -56,7 +56,7 @@ Two commands set up a fresh machine and run the project:
 
 | command | what it does |
 |---|---|
-| `make typical` | installs the Python packages, builds every netlist from source and runs the whole filter at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 16 minutes on 5 cores), printing one table of figures against the specification's rows |
+| `make typical` | installs the Python packages, builds every netlist from source and runs the whole filter at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 30 minutes on 5 cores, set by the hd3 bench at reltol 5e-4), printing one table of figures against the specification's rows |
 | `make check` | installs the Python packages, builds every netlist and runs the tests (pytest) |
 
 `.ci/run` runs `make check` and then `signoff run` on each configuration in `signoff/`.

@@ -272,6 +272,75 @@ run with int1 clean (more current in int1), nor at tt, ss_hot and ff_hot, nor in
 samples, nor through the model bench; the model still takes one tg resistance (the 2 / 4 um
 cell's) for every branch.
 
+## Read instant
+
+The tone benches (benches/tones.py) read the differential output once a clock period, 40 ns
+before each clk1 edge kT: 30 ns before clk2 starts to fall, while int5 holds and no switch moves
+(third design review, V4). The same runs re-read at other leads before kT (`tones.figures(...,
+lead=...)` on each run's out.txt), on the product's circuit with int1 at 24, 28 or 32 units and
+int2 to int5 at 16, reltol 5e-4 (runs of the bias sweep below, schematic, tt), give HD3 in dBc:
+
+| int1 units | build | 100 ns | 70 ns | 40 ns (read) | 20 ns | 10 ns | 0 (kT) | -10 ns |
+|---|---|---|---|---|---|---|---|---|
+| 24 | with PCC | -74.28 | -74.30 | -74.41 | -74.40 | -74.37 | -74.58 | -67.64 |
+| 24 | without | -68.40 | -68.26 | -68.23 | -68.31 | -68.35 | -68.45 | -72.67 |
+| 28 | with PCC | -76.98 | -77.04 | -77.13 | -77.17 | -77.15 | -77.24 | -68.36 |
+| 28 | without | -68.41 | -68.31 | -68.32 | -68.34 | -68.35 | -68.51 | -70.81 |
+| 32 | with PCC | -78.00 | -78.19 | -78.56 | -78.36 | -78.01 | -78.61 | -68.76 |
+| 32 | without | -68.58 | -68.49 | -68.53 | -68.55 | -68.47 | -68.63 | -73.02 |
+
+From 100 ns before kT to kT itself the figure moves by at most 0.6 dB; 10 ns after kT, inside the
+edge's charge-injection recovery, it moves by up to 10 dB. The read 40 ns before kT lies inside
+the flat stretch with 40 ns to spare. The 2.5e-4 run of the tolerance study (below) was re-read
+the same way.
+
+## Bias sweep of the far-plate form with per-branch switches
+
+`make biassweep` (benches/biassweep.py, both builds, schematic, plain ngspice, one thread a
+process) on the product's circuit: PCC in the far-plate form, branch switches sized per branch,
+the restarting bias, 10 fF on the sequencer's nets and cells only, reltol 5e-4 (the hd3 deck's).
+The table's ib is the nominal tt current of each count (0.2025 uA a unit).
+
+| units int1..int5 | corner | nominal ib int1 (uA) | HD3 with PCC (dBc) | HD3 without PCC (dBc) | PCC gain (dB) | idd with PCC (uA) |
+|---|---|---|---|---|---|---|
+| 24 16 16 16 16 | tt | 4.86 | -74.41 | -68.23 | 6.18 | 260.4 |
+| 28 16 16 16 16 | tt | 5.67 | -77.13 | -68.32 | 8.81 | 271.8 |
+| 32 16 16 16 16 | tt | 6.48 | -78.56 | -68.53 | 10.03 | 283.1 |
+| 28 16 16 16 16 | ss_cold | 5.67 | -72.81 | -61.10 | 11.71 | 242.8 |
+| 28 16 16 16 16 | ss_hot | 5.67 | -83.92 | -72.88 | 11.04 | 356.0 |
+| 28 16 16 16 16 | ff_hot | 5.67 | -82.58 | -75.85 | 6.73 | 285.0 |
+
+With int1 at 28 units the gain bench at ss_cold gives a flatness of 0.253 dB and a passband gain of
+0.006 dB (`signoff sim signoff/blellipticfilter.toml gain --corner ss_cold --samples 0`, run
+gain28_ssc), and the model bench at tt -78.09 dBc with PCC and -69.46 without, 0.96 dB from the
+transistors' -77.13 (run model28). HD3 keeps at least 12.8 dB to the -60 dBc row at every corner.
+
+Earlier runs of the same circuit at reltol 1e-3, made on a branch of this work that was lost with
+its machine before it landed (the figures are those runs' reports; the branch also had the
+restarting bias and the sequencer-only shunt), form the frontier at ss_cold:
+
+| units int1..int5 | corner | HD3 with PCC (dBc) | HD3 without PCC (dBc) | PCC gain (dB) | idd (uA) |
+|---|---|---|---|---|---|
+| 16 16 16 16 16 | tt | -65.50 | | | 237.7 |
+| 16 16 16 16 16 | ss_cold | -60.91 (int1's own output -65.85) | | | 212.4 |
+| 16 16 16 16 16 | ss_hot | -70.63 | | | 311.9 |
+| 24 16 16 16 16 | tt | -72.26 | -67.18 | 5.08 | 260.4 |
+| 24 16 16 16 16 | ss_cold | -69.84 (int1's own -79.66) | -60.75 | 9.09 | 232.7 |
+| 24 16 16 16 16 | ss_hot | -84.78 | -83.22 | 1.57 | 341.6 |
+| 24 16 16 16 16 | ff_hot | -81.90 | -76.52 | 5.38 | 273.0 |
+| 20 20 20 20 20 | ss_cold | -70.79 (int1's own -75.43) | -69.84 | 0.96 | 263.3 |
+| 20 16 20 16 16 | ss_cold | -69.11 (int1's own -73.74) | -62.62 | 6.48 | 232.7 |
+
+At 16 units the filter's HD3 at ss_cold rests partly on int1's own distortion (-65.85 dBc at its
+output); from 24 units int1's output is clean (-79.66 dBc) and the filter reads -69.84 dBc there,
+so the figure no longer rests on a cancellation. Raising int1 raises the PCC gain at tt (5.08 to
+6.18 dB at 24 units as reltol goes from 1e-3 to 5e-4; 8.81 at 28 and 10.03 at 32), because PCC1
+and PCC2 compensate the charge of int1's input branch and of the branch that int1 drives, and the
+copy without PCC is set by int1's settling instead (it stays near -68.3 dBc). Raising every OTA to
+20 units buys little HD3 at ss_cold and no PCC gain. The product takes int1 at 28 units, the least
+count with the pcc row met with margin at tt; at 24 it holds by 0.18 dB only. At 16 units each,
+the same branch's gain bench gave a flatness of 0.294 dB at ss_cold.
+
 ## Time-step tolerance
 
 `make reltol` runs the hd3 bench at tt in plain ngspice (the kit's tt library, the options of
