@@ -184,3 +184,69 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
      - The KLU solver (1.25 times as fast); the pcc bench's two builds run at once.
      - CI wall time, printed by .ci/run (run: 1920 s for the signoff run on 8 cores on a clean
        clone, within the 45-minute aim); option study (run, doc/studies.md).
+
+Third review
+------------
+
+The third review (V1 to V5) read the netlists, cells, benches and clock timing of the circuit that
+landed after the second. "Run" has the meaning given above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - PCC sized by a table search in the far-plate form, against the charge-compensation
+       equation with each site's real load; the pcc row missed (-2.47 dB at tt).
+     - high
+     - The switched form with C_P from the closed-form equation was built and measured three
+       times and costs HD3 (third attempt: -10.62 dB at tt, -51.23 dBc at ss_cold); the product
+       keeps the far-plate form and meets the pcc row by raising int1, whose input branch and
+       output branch PCC1 and PCC2 compensate, to 28 units.
+     - pcc bench at tt (signoff run of .ci/run on eadf957: 8.59 dB, -77.01 against -68.42 dBc); bias sweep of both builds at every corner
+       (run, doc/studies.md); the switched form's runs (doc/failures.md). The design script's
+       charge gate stays missed (pending).
+   * - V2
+     - C_P2 loads int2 in both phases; flatness 0.537 dB at ss_cold.
+     - high
+     - Per-branch switches and no shunt capacitance on the filter's nodes; int1 at 28 units, the
+       others at 16.
+     - gain bench at ss_cold (run gain28_ssc: 0.253 dB; signoff run of .ci/run on eadf957: 0.253 dB) and the
+       mismatch samples (same run: 0.127 to 0.146 dB).
+   * - V3
+     - One tg size (2 / 4 um) serves 0.2 to 5.7 pF, so R x C spans a factor of 25 and HD3 at
+       ss_cold rested on int1's distortion cancelling the switches'.
+     - high
+     - tg widths as parameters of the one cell; bottom-plate-sampled branches 2 / 6 to 8 / 24 um
+       for about 3.5 ns nominal R x C at ss_cold; h3 and the PCC far plates stay at 2 / 4 um.
+       tgv_settling models h5's tg and tgv (16.7 ns).
+     - tg bench rows branch_switch_rc (4.25 ns at ss_cold, at most 4.5) and tgv_settling (run,
+       signoff run); int1's own HD3 at ss_cold -79.66 dBc at 24 units (run, doc/studies.md), so
+       the filter's figure no longer rests on a cancellation.
+   * - V4
+     - The tone benches read the output on the clock edge; cshunt's 10 fF on every node delays
+       clkgen's late edges and loads the virtual grounds.
+     - medium
+     - The read 40 ns before each clk1 edge; 10 fF only on the sequencer's nets and the internal
+       nodes of its cells (rtl/gates2spice.py); the hd3 and pcc benches at reltol 5e-4.
+     - Re-read of the bias sweep's tt runs at seven instants (run: at most 0.6 dB from 100 ns
+       before the edge to the edge, doc/studies.md, Read instant); wake bench at tt (run: ready
+       at 42.93 us); reltol study on the product (doc/studies.md, Time-step tolerance).
+   * - V5
+     - The one-shot bias start-up dies with the clocks while en is high.
+     - medium
+     - The start-up senses the core current (two copies of MN1 against a weak load drive the kick
+       device).
+     - restart bench rows bias_restart (20 us stop) and bias_restart_long_stop (1 ms stop) at
+       every corner (run: 5.2 to 9.2 us; signoff run); crossings run (doc/crossings.md: 5.96 to
+       8.46 us); the planted fault bias_no_startup (signoff run).
+
+Minor findings of the third review: the OTA's comments now give ib 3.24 uA at 16 units and 5.67 uA
+for int1 at 28, MN1's Vds and vdsat as the review measured them; the design script prints sec1's
+real pole (22.4 kHz, tests/test_design.py); the README's and the datasheet's tables hold the
+product's figures from the signoff run only.

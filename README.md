@@ -17,29 +17,39 @@ macro has a power-down pin and a sequenced wake-up that ends in `ready`.
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet). The table holds the whole-filter runs
-made on the committed circuit (PCC in its far-plate form, each OTA at 16 bias units, KLU, reltol
-1e-3) in plain ngspice with the kit's corner sections, outside signoff; every row at every corner
-is measured again by the `signoff run` of `.ci/run`, whose table CI prints. Unmet rows stand in
-`signoff/pending`.
+Every figure below is the product's own, from the `signoff run` of `.ci/run` on a clean clone of
+commit eadf957 (8 cores, verdict SIGNOFF PASS, 3855 s), on the schematic: no block is drawn yet,
+so no figure comes from an extracted layout. The circuit is PCC in its far-plate form, branch
+switches sized per branch, int1 at 28 bias units and int2 to int5 at 16, reltol 5e-4 for the hd3
+and pcc benches. Each row is the worst over the corners it is judged at; the corners are tt (1.8 V,
+27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
 
-| row | limit | figure | corner | run | met |
+| row | limit | figure | at | bench | met |
 |---|---|---|---|---|---|
-| HD3, 10 kHz, 1 Vpp | at most -60 dBc | -63.3 | ss_cold | hd3 deck, 16 units | yes |
-| HD3, 10 kHz, 1 Vpp | at most -60 dBc | -70.6 | ss_hot | hd3 deck, 16 units | yes |
-| HD3, 10 kHz, 1 Vpp | at most -60 dBc | -74.3, -77.9 | tt, ff_hot | hd3 deck, 20 units | yes |
-| gain at 30 kHz minus gain at 5 kHz | -0.5 to 0.5 dB | 0.533 | ss_cold | gain deck, 16 units | no |
-| gain at 30 kHz minus gain at 5 kHz | -0.5 to 0.5 dB | 0.349 | ss_cold | gain deck, 20 units | yes |
-| output noise 0.1 to 36 kHz, model | at most 350 uVrms | 156.1 | tt | model bench (signoff sim), 16 units | yes |
-| HD3, model | at most -60 dBc | -67.4 | tt | model bench (signoff sim), 16 units | yes |
-| bias output error | at most 3% | 0.35 | tt | biasout bench (signoff sim), 20 units | yes |
-| bias start-up | at most 20 us | 9.3 to 11.4 | every corner and crossing | startup bench, 20 units | yes |
-| least phase margin, differential and common mode | at least 60 deg | 87.6, 89.3 | tt, ss_cold | stb bench (signoff sim), 20 units | yes |
+| HD3, 10 kHz, 1 Vpp | at most -60 dBc | -77.01, -73.30, -82.65, -86.57 | tt, ss_cold, ss_hot, ff_hot | hd3 | yes |
+| PCC improvement (copy without PCC minus filter) | at least 6 dB (stretch 10) | 8.59 (-77.01 against -68.42 dBc) | tt | pcc | yes (stretch no) |
+| passband gain at 5 kHz | -0.5 to 0.5 dB | 0.0007 to 0.0071 | every corner | gain | yes |
+| gain at 30 kHz minus gain at 5 kHz | -0.5 to 0.5 dB | 0.133, 0.253, 0.161, 0.095 | tt, ss_cold, ss_hot, ff_hot | gain | yes |
+| the same, five mismatch samples | -0.5 to 0.5 dB | 0.127 to 0.146 | tt | gain | yes |
+| rejection at 72 kHz | at least 55 dB | 56.80 | tt | stop | yes |
+| attenuation at 80 kHz (stretch) | at least 45 dB | 63.29 | tt | stop | yes |
+| output noise 0.1 to 36 kHz, estimate | at most 350 uVrms | 160.9 | ss_hot | model | yes |
+| HD3, model | at most -60 dBc | -78.09 (1.08 dB from the transistors' -77.01) | tt | model | yes |
+| supply current, running | at most 550 uA | 271.8 | tt | hd3 | yes |
+| supply current, power-down | at most 5 uA | 1.44 | ff_hot | pd | yes |
+| enable to ready | at most 60 us | 42.93 | every corner | wake | yes |
+| output common mode at ready | 890 to 910 mV | 902.2 to 904.5; 900.9 to 903.9 in five mismatch samples | every corner | wake | yes |
+| output in power-down | 890 to 910 mV, within 10 mV | 899.96 to 899.98 mV common mode, 0 mV differential | every corner | pd | yes |
+| bias start-up | at most 20 us | 14.42; 15.05 at ff, 1.7 V, -40 C | every corner | startup | yes |
+| bias restart after the clocks stop 20 us / 1 ms with en high | at most 20 us | 8.44 / 9.29 | every corner | restart | yes |
+| bias output error | at most 3% | 0.69; 0.53 at ff, 1.7 V | every corner | biasout | yes |
+| least phase margin, differential and common mode | at least 60 deg | 88.4, 89.6 | every corner | stb | yes |
+| branch switch R x C | at most 4.5 ns | 4.25 | ss_cold | tg | yes |
+| h5's tg and tgv R x C | at most 38 ns | 16.68 | every corner | tg | yes |
 
-With PCC in its switched form (since taken out of the product) and int1 to int5 at 26, 12, 18, 11
-and 16 units, HD3 at tt was -71.9 dBc with PCC and -58.7 dBc without (13.2 dB), and -53.7 dBc at
-ss_cold; doc/failures.md and doc/studies.md give the runs. With the far-plate form PCC cost 3.8 dB
-at tt on the earlier bias cell (-66.5 against -70.3 dBc, pcc bench).
+The planted faults (an OTA tail at a quarter of its current, a bias start-up tied off, a
+sequencer that raises ready without its reset) were each caught by the same run. Rows not yet
+built or met stand in `signoff/pending`.
 
 The datasheet is doc/datasheet.md. Studies outside sign-off (the bias sweep, the hiq section deck,
 the time-step tolerance and simulation speed) are in doc/studies.md, block benches at the
@@ -86,7 +96,7 @@ after a clk1 edge. In power-down the integrators' reset switches hold both outpu
 ## Design
 
 The design script (`design/design.py`) takes the elliptic prototype (0.08 dB ripple, 60 dB
-stopband, 36 kHz, fs 600 kHz), splits it into a first-order section (pole 191 kHz, zero at z = -1),
+stopband, 36 kHz, fs 600 kHz), splits it into a first-order section (pole 22.4 kHz, zero at z = -1),
 a high-Q biquad (f0 39.9 kHz, Q 3.72, zeros at 75.2 kHz) and a low-Q biquad (f0 31.1 kHz, Q 0.95,
 zeros at 110.0 kHz), solves the integrator coefficients for a phase-accurate switched-capacitor
 realisation, scales every integrator to the output's peak over 0 to 300 kHz, sizes the
@@ -103,7 +113,7 @@ and int5 holds in phase 2, when the ADC samples it.
 | ota | xschem/ota.sch | folded cascode, NMOS input pair, switched-capacitor CMFB with a replica reference, preset while rst is high; about 13 times its ib in all |
 | tg, tgv | xschem/tg.sch, tgv.sch | transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um; tg (signal side) W given per branch by its parameters wn and wp (default 2 / 4 um; bottom-plate-sampled branches 2 / 6 to 8 / 24 um, R x C at most 4.25 ns at ss_cold); tgv (virtual-ground side) W 3 and 6 um, 2.6 kohm at ss_cold |
 | clkgen | xschem/clkgen.sch | early and late phases with complements, static when clk_en is low |
-| bias | xschem/bias.sch | beta multiplier with a switched-capacitor resistor of MIM units and start-up; a reference branch of five W 1 / L 8 pfet units (0.2025 uA each at tt) and one output an OTA, each a count of the same units from design/currents.json (16, 3.24 uA at tt) |
+| bias | xschem/bias.sch | beta multiplier with a switched-capacitor resistor of MIM units and start-up; a reference branch of five W 1 / L 8 pfet units (0.2025 uA each at tt) and one output an OTA, each a count of the same units from design/currents.json (int1 28, 5.67 uA at tt; int2 to int5 16, 3.24 uA); its start-up senses the core current, so the cell starts again after a collapse with en high (the clocks stopped) |
 | seq | rtl/seq.sv | wake-up sequencer, synthesised by Yosys to sky130_fd_sc_hd and written as SPICE |
 | sec1, hiq, loq | netlist/*.spice | sections of switches, unit capacitors and one ota per integrator |
 | blellipticfilter | netlist/blellipticfilter.spice | top cell |
@@ -118,16 +128,20 @@ symbol's template (tg's wn and wp) with xschem/subckt_params.py.
 Every whole-filter bench drives the inputs through 1 kohm per side, vcm through 500 ohm and the
 clocks through 100 ohm with 5 ns edges and 20 ns non-overlap. Each output is loaded with 2 pF that
 is reset to vcm while clk1 is high and connected through a transmission gate while clk2 is high,
-as the ADC's sampling capacitor. The output is sampled once a period at the rising edge of clk1.
+as the ADC's sampling capacitor. The output is read once a period 40 ns before the rising edge of
+clk1 (30 ns before clk2 starts to fall), while int5 holds and no switch moves.
 Spectra come from `benches/spectrum.py`, a coherent FFT with no window.
 
-The benches add three simulator options, written in `benches/common.spice`: 10 Gohm from every
-node to ground, so that the operating point exists with every switch open, 10 fF on every
-node, which the kit's standard-cell netlists lack and without which their flip-flops resolve
-wrongly at the analog circuit's time steps, and the KLU solver, which takes the same time steps
-1.25 times as fast. The benches run at ngspice's default reltol of 1e-3. Halving it moves HD3 by
-0.62 dB at tt, and halving 5e-4 moves it by 0.18 dB (doc/studies.md), so the hd3 figures are
-converged to 0.5 dB only at 5e-4; signoff/pending lists this.
+The benches add two simulator options, written in `benches/common.spice`: 10 Gohm from every
+node to ground, so that the operating point exists with every switch open, and the KLU solver,
+which takes the same time steps 1.25 times as fast. The kit's standard-cell netlists carry no
+junction or wiring capacitance, without which the sequencer's flip-flops resolve wrongly at the
+analog circuit's time steps; the sequencer's own netlist carries 10 fF on each of its nets and on
+each internal node of its cells, and no other node of the filter has any added. The hd3 and pcc
+benches run at reltol 5e-4, the others at ngspice's default 1e-3; halving 5e-4 still moves HD3 at
+tt by 0.86 dB, towards lower distortion (doc/studies.md, Time-step tolerance), and
+signoff/pending lists this. The plain decks set `ng_nomodcheck`, as sign-off does, because the
+kit's model check stops a run at ss on the bias cell's long narrow pfets.
 
 The block benches and the model's decks bias each OTA from the bias cell: a transient of the bias
 cell on the filter's clocks gives its output-mirror gate voltage, which then holds the bias cell's

@@ -5,10 +5,10 @@ for the baseband of a low-power receiver, between the mixer and the ADC. It runs
 SKY130, is clocked at 600 kHz and passes 36 kHz. Passive charge compensation (PCC) is placed at the
 first integrator of each section. The filter has no trim, so every figure is untrimmed.
 
-Every figure below comes from the transistor schematic (no block is drawn yet) or from the
-project's Python model, as marked, measured by the benches named in the README's table of results.
-Figures of the earlier bias cell and virtual-ground switch are marked so; the signoff run of CI
-measures every row again on the committed circuit.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit eadf957
+(verdict SIGNOFF PASS), on the transistor schematic (no block is drawn yet, so no figure is from
+an extracted layout) or from the project's Python model, as marked. The OTAs take 5.67 uA (int1, 28
+bias units) and 3.24 uA (int2 to int5, 16 units) at tt.
 
 ## Operating conditions
 
@@ -28,17 +28,21 @@ measures every row again on the committed circuit.
 
 | parameter | condition | value | limit | source |
 |---|---|---|---|---|
-| passband gain at 5 kHz | every corner | -0.06 to 0.02 dB | -0.5 to 0.5 dB | schematic |
-| gain at 30 kHz minus gain at 5 kHz | tt, ss_hot, ff_hot | 0.19, 0.43, 0.14 dB (earlier bias cell and tgv) | -0.5 to 0.5 dB | schematic |
-| gain at 30 kHz minus gain at 5 kHz | ss_cold | 0.53 dB, not met | -0.5 to 0.5 dB | schematic |
-| rejection at 72 kHz | tt | 56.0 dB | at least 55 dB | schematic |
-| attenuation at 80 kHz | tt | 64.0 dB | at least 45 dB | schematic |
-| HD3, 10 kHz, 1 Vpp | ss_cold, ss_hot | -63.3, -70.6 dBc | at most -60 dBc | schematic |
-| in-band output noise, 0.1 to 36 kHz | tt | 156 uVrms | at most 350 uVrms | model |
-| supply current, running | tt | 258 uA (earlier bias cell, 3.58 uA an OTA; each OTA now takes 3.24 uA) | at most 550 uA | schematic |
-| supply current, power-down | ff_hot | 1.2 uA | at most 5 uA | schematic |
+| passband gain at 5 kHz | every corner | 0.0007 to 0.0071 dB | -0.5 to 0.5 dB | schematic |
+| gain at 30 kHz minus gain at 5 kHz | tt, ss_cold, ss_hot, ff_hot | 0.133, 0.253, 0.161, 0.095 dB | -0.5 to 0.5 dB | schematic |
+| gain at 30 kHz minus gain at 5 kHz | tt, five mismatch samples | 0.127 to 0.146 dB | -0.5 to 0.5 dB | schematic |
+| rejection at 72 kHz | tt | 56.8 dB | at least 55 dB | schematic |
+| attenuation at 80 kHz | tt | 63.3 dB | at least 45 dB | schematic |
+| HD3, 10 kHz, 1 Vpp | tt, ss_cold, ss_hot, ff_hot | -77.0, -73.3, -82.7, -86.6 dBc | at most -60 dBc | schematic |
+| HD3 improvement from PCC | tt | 8.6 dB (-77.0 against -68.4 dBc without PCC) | at least 6 dB | schematic |
+| in-band output noise, 0.1 to 36 kHz | ss_hot | 161 uVrms | at most 350 uVrms | model (estimate) |
+| supply current, running | tt | 272 uA | at most 550 uA | schematic |
+| supply current, power-down | ff_hot | 1.44 uA | at most 5 uA | schematic |
+| output in power-down | every corner | 899.96 to 899.98 mV common mode, 0 mV differential | | schematic |
 | enable to ready | every corner | 42.9 us | at most 60 us | schematic |
-| output common mode at ready | every corner and 5 mismatch samples | 900.6 to 908.8 mV | 890 to 910 mV | schematic |
+| output common mode at ready | every corner; 5 mismatch samples | 902.2 to 904.5 mV; 900.9 to 903.9 mV | 890 to 910 mV | schematic |
+| bias start-up, enable or supply ramp | every corner; ff, 1.7 V, -40 and 85 C | at most 14.4 us; 15.1 us | at most 20 us | schematic |
+| bias restart after the clocks stop with en high, 20 us and 1 ms | every corner | at most 8.4 and 9.3 us | at most 20 us | schematic |
 
 The in-band noise is an estimate from .noise: ngspice has no periodic noise analysis and its
 devices are silent in transient, so the model adds the kT/C noise of every switched capacitor to
@@ -50,5 +54,8 @@ Hold en low while vdd ramps and for at least two clk1 periods after the clocks s
 asynchronous and passes through a two-flop synchroniser; the sequencer then enables the bias and
 the clocks with the integrators held in reset for 16 periods, releases them for 8 and raises
 ready 26 periods after en. With en low the bias, the clocks to every switch and the amplifiers are
-off, and the integrators' reset switches hold both outputs at vcm. The output is valid at the rising edge of clk1, while int5
-holds; the ADC samples it while clk2 is high.
+off, and the integrators' reset switches hold both outputs at vcm. The clocks may stop while en is
+high: the bias start-up senses the core current and starts the cell again when they return, and
+the bias current is within 10% of its final value within 9.3 us of their return. The output is valid while clk2 is high, when int5
+holds, and the ADC samples it then; the benches read it 40 ns before the rising edge of clk1, clear
+of the clock edges' charge injection.

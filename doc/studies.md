@@ -288,11 +288,13 @@ int2 to int5 at 16, reltol 5e-4 (runs of the bias sweep below, schematic, tt), g
 | 28 | without | -68.41 | -68.31 | -68.32 | -68.34 | -68.35 | -68.51 | -70.81 |
 | 32 | with PCC | -78.00 | -78.19 | -78.56 | -78.36 | -78.01 | -78.61 | -68.76 |
 | 32 | without | -68.58 | -68.49 | -68.53 | -68.55 | -68.47 | -68.63 | -73.02 |
+| 28, reltol 2.5e-4 | with PCC | -77.77 | -77.86 | -77.99 | -78.02 | -77.97 | -77.90 | -68.75 |
 
 From 100 ns before kT to kT itself the figure moves by at most 0.6 dB; 10 ns after kT, inside the
 edge's charge-injection recovery, it moves by up to 10 dB. The read 40 ns before kT lies inside
-the flat stretch with 40 ns to spare. The 2.5e-4 run of the tolerance study (below) was re-read
-the same way.
+the flat stretch with 40 ns to spare. The last row is the 2.5e-4 run of the tolerance study
+(below), re-read the same way: at both tolerances the instant moves HD3 by at most 0.3 dB before
+the edge.
 
 ## Bias sweep of the far-plate form with per-branch switches
 
@@ -342,6 +344,27 @@ count with the pcc row met with margin at tt; at 24 it holds by 0.18 dB only. At
 the same branch's gain bench gave a flatness of 0.294 dB at ss_cold.
 
 ## Time-step tolerance
+
+On the product's circuit (per-branch switches, the sequencer-only shunt, int1 at 28 units and the
+others at 16), `make reltol` at tt gives:
+
+| reltol | HD3 (dBc) | HD5 (dBc) | transient iterations | minutes | run |
+|---|---|---|---|---|---|
+| 5e-4 | -77.13 | | | 28 | bias sweep, int1 = 28, tt (the same deck) |
+| 2.5e-4 | -77.99 | -118.95 | 662091 | 47.8 | reltol28_2p5e-4 |
+
+With int1 at 24 units reltol.py gave -74.41 dBc at 5e-4 (404128 iterations, 28.0 minutes), the
+bias sweep's figure for that set to 0.01 dB, so the two decks agree. Earlier, on the same design
+with all five OTAs at 16 units (switch widths of an earlier cut) and the benches' former 1e-3, halving reltol moved HD3 at tt from
+-65.67 to -66.95 dBc (1.28 dB; 269445 and 403263 iterations, 19.9 and 30.2 minutes; runs on the
+branch of this work that was lost, see the bias sweep above). The hd3 and pcc benches therefore
+moved to 5e-4, where halving still moves HD3 by 0.86 dB, over the 0.5 dB asked. Each halving
+makes HD3 better, so the bench's figure lies on the safe side of the hd3 rows; for the pcc row
+the copy without PCC was not rerun at 2.5e-4. A tolerance at which halving moves HD3 by 0.5 dB or
+less has not been found for this circuit; 2.5e-4 would cost 1.7 times the hd3 and pcc benches'
+time in CI.
+
+The earlier study, on the first circuit:
 
 `make reltol` runs the hd3 bench at tt in plain ngspice (the kit's tt library, the options of
 benches/common.spice, maximum step 50 ns) at reltol 1e-3, 5e-4 and 2.5e-4, one process each. The
