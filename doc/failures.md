@@ -61,7 +61,7 @@ The pcc_improvement row asks the copy without PCC to be 6 dB worse than the filt
 1. PCC sized by the lone-integrator rule of the plan's first draft was never built: the design script's charge table showed it over-compensating int2 (design review R1).
 2. PCC sized by the per-phase charge balance of each integrator as connected, with every far plate on its source in phase 1 (design script, first committed sizes 21, 65 and 16 units). int2's peak charge fell to 27% of the copy's, but int1 took the far plate of PCC2 in the phase in which it also drives int2's input branch.
 3. The far plates of PCC2 and PCC4 on their sources in phase 2 (the committed design, 22, 56 and 16 units). The model gives -73.2 dBc with PCC against -78.2 dBc without at tt, and the pcc bench on the schematic gives the figure in the README. With PCC2 cut to one unit the model gives -76.0 dBc, still worse than the copy.
-The model's bias sweep (OTA current and gm scaled from 0.25 to 1 times the 16 uA tail, tt parameters) shows PCC between +1.0 and -5.0 dB at every current: -26.8/-25.8, -38.6/-40.7, -47.7/-50.3, -61.7/-65.2 and -73.2/-78.2 dBc with and without PCC. The cause is the same as the missed charge gate: most of each amplifier's charge goes to the switched readers of its output, which draw C x V every period and which a PCC capacitor driven from the input signal cannot supply, and the far plate of PCC2 moves int2's charge to int1 instead of removing it. A topology whose readers draw only the change of their source (unswitched or tracked-and-held branches), or PCC capacitors driven from the integrator's own input branch's sampled charge, is needed. Fix, found later: the far-plate form meets the row once int1 carries 28 bias units (8.59 dB at tt, -77.01 against -68.42 dBc, signoff run of .ci/run on commit eadf957): the copy without PCC stays near -68.4 dBc whatever int1's current, while the filter with PCC gains 2.7 dB for each 4 units of int1 from 24 (doc/studies.md, Bias sweep of the far-plate form with per-branch switches).
+The model's bias sweep (OTA current and gm scaled from 0.25 to 1 times the 16 uA tail, tt parameters) shows PCC between +1.0 and -5.0 dB at every current: -26.8/-25.8, -38.6/-40.7, -47.7/-50.3, -61.7/-65.2 and -73.2/-78.2 dBc with and without PCC. The cause is the same as the missed charge gate: most of each amplifier's charge goes to the switched readers of its output, which draw C x V every period and which a PCC capacitor driven from the input signal cannot supply, and the far plate of PCC2 moves int2's charge to int1 instead of removing it. A topology whose readers draw only the change of their source (unswitched or tracked-and-held branches), or PCC capacitors driven from the integrator's own input branch's sampled charge, is needed. Fix, found later: the far-plate form meets the row once int1 carries 28 bias units (8.59 dB at tt, -77.01 against -68.42 dBc, signoff run of .ci/run on commit eadf957): the copy without PCC stays near -68.4 dBc whatever int1's current, while the filter with PCC gains 2.7 dB from 24 to 28 units of int1 and 1.4 dB more to 32 (doc/studies.md, Bias sweep of the far-plate form with per-branch switches).
 
 ## Flatness at ss_cold
 The gain at 30 kHz is 0.623 dB above the gain at 5 kHz at ss_cold against the 0.5 dB row (gain bench; 0.187 dB at tt, 0.428 at ss_hot). The design script's rounded filter gives -0.031 dB, so the rise comes from the circuit: the high-Q biquad's poles move outwards when its integrators settle incompletely, and at ss_cold the virtual-ground switches reach 8.9 kohm with up to 5 pF behind them. Wider virtual-ground switches or a shorter time constant for int2 in phase 1 are the next attempt; the row stays open. Fix, found later: the branch switches sized per branch and the shunt capacitance taken off the filter's nodes (sequencer only) give 0.253 dB at ss_cold with int1 at 28 units (signoff run of .ci/run on commit eadf957; 0.433 dB with the per-branch switches alone, cshunt still on every node).
