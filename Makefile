@@ -4,7 +4,7 @@ CELLS := ota tg tgv clkgen bias
 XSCHEM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 TYPICAL_BENCHES := gain stop hd3 wake pd
 
-.PHONY: all setup netlists design check typical signoff pccsteps hiqsection biassweep reltol clean
+.PHONY: all setup netlists design check typical signoff pccsteps hiqsection biassweep reltol layout clean
 
 all: netlists
 
@@ -12,7 +12,7 @@ all: netlists
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
-netlists: $(XSCHEM_NETLISTS) build/seq/seq.spice netlist/capbanks.spice
+netlists: $(XSCHEM_NETLISTS) build/seq/seq.spice build/seq/seq_logic.spice netlist/capbanks.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/subckt_params.py
@@ -32,12 +32,16 @@ xschem/bias.sch xschem/bias.sym benches/bias_units.spice &: xschem/bias_sch.py d
 netlist/capbanks.spice: design/units.json netlist/mkbanks.py
 	$(PYTHON) netlist/mkbanks.py design/units.json $@
 
-# the design script rewrites the unit counts; run it after a change of the plan's figures
+# the design script rewrites the unit counts; run it after a change of the plan's figures.  It runs
+# every gate before it writes: a miss that signoff/pending lists by name (the PCC charge gate,
+# design_pcc_charge_gate) still writes design/units.json and exits 1; any other miss writes nothing
+# and exits 1.  The files below are rebuilt from design/units.json either way, and the target then
+# fails with the script's status, so a listed miss stays a failure of `make design`.
 design:
-	$(PYTHON) design/design.py
-	$(PYTHON) netlist/mkbanks.py design/units.json netlist/capbanks.spice
-	$(PYTHON) benches/stbloads.py design/units.json benches/stbloads.spice
-	$(PYTHON) design/plot.py
+	$(PYTHON) design/design.py; status=$$?; \
+	$(PYTHON) netlist/mkbanks.py design/units.json netlist/capbanks.spice && \
+	$(PYTHON) benches/stbloads.py design/units.json benches/stbloads.spice && \
+	$(PYTHON) design/plot.py && exit $$status
 
 check: setup netlists
 	$(PYTHON) -m pytest -q tests
@@ -59,10 +63,14 @@ hiqsection: setup netlists
 biassweep: setup netlists
 	$(PYTHON) benches/biassweep.py --corners tt,ss_cold,ss_hot,ff_hot --jobs 2 $(SETS)
 
-# hd3 at the hd3 deck's reltol 5e-4 and at half of it, at once (two processes, about 60 minutes),
+# hd3 at the benches' reltol 1e-3 and at half of it, at once (two processes, about 45 minutes),
 # outside sign-off
 reltol: setup netlists
-	$(PYTHON) benches/reltol.py 5e-4 2.5e-4
+	$(PYTHON) benches/reltol.py 1e-3 5e-4
+
+# the high-q biquad's core drawn by Magic in batch from design/units.json: build/layout/*.mag, *.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hiq_core.tcl
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -4,10 +4,10 @@
 .include build/xschem/tgv.spice
 .include build/xschem/clkgen.spice
 .include build/xschem/bias.spice
-.include build/seq/seq.spice
 .include netlist/capbanks.spice
 .include netlist/branches.spice
 .include netlist/sec1.spice
 .include netlist/hiq.spice
+.include netlist/hiq_core.spice
 .include netlist/loq.spice
 .include netlist/blellipticfilter.spice

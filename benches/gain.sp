@@ -2,6 +2,7 @@ gain: whole filter, 5 and 30 kHz tones of 100 mVpp differential each, 200 us win
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include benches/dut.spice
+.include build/seq/seq.spice
 .include benches/common.spice
 
 * enable low for two clk1 periods; it rises a quarter period after a clk1 edge

@@ -2,6 +2,9 @@ hd3: whole filter, 10 kHz 1 Vpp differential tone, coherent 200 us window after 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include benches/dut.spice
+* the sequencer as XSPICE logic of its gate netlist (rtl/gates2xspice.py): with its transistors
+* halving reltol moved HD3 by 0.86 dB, with the logic by 0.21 (doc/studies.md, Time-step tolerance)
+.include build/seq/seq_logic.spice
 .include benches/common.spice
 
 * enable low for two clk1 periods; it rises a quarter period after a clk1 edge
@@ -12,10 +15,6 @@ vsigp sigp 0 sin(0.9 {ampl} {ftone})
 vsign sign 0 sin(0.9 {-ampl} {ftone})
 rsigp sigp inp 1k
 rsign sign inn 1k
-
-* the time-step tolerance of the hd3 and pcc benches: at the other benches' 1e-3 halving it moved
-* HD3 by more than 0.5 dB (doc/studies.md, Time-step tolerance)
-.options reltol=5e-4
 
 .control
 set num_threads=1

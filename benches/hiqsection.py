@@ -20,7 +20,7 @@ from netlist.nopcc import strip  # noqa: E402
 
 PROBES = ("int1", "int2", "int3")
 STOP_US = 260
-SECTIONS = ("sec1.spice", "hiq.spice")
+SECTIONS = ("sec1.spice", "hiq.spice", "hiq_core.spice")
 
 
 def deck(sections, with_pcc):

@@ -11,6 +11,7 @@ hiqsection: sec1 and the high-q biquad with loq's input branches as int3's load,
 .include netlist/branches.spice
 .include netlist/sec1.spice
 .include netlist/hiq.spice
+.include netlist/hiq_core.spice
 .include benches/common.spice
 
 * the top cell's control and the first two sections, in the top cell's place so that the

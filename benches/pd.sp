@@ -2,6 +2,7 @@ pd: enable low, clocks and a 10 kHz 1 Vpp tone running, 20 us; supply current fr
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include benches/dut.spice
+.include build/seq/seq.spice
 .include benches/common.spice
 
 * enable held low: power-down

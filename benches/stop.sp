@@ -2,6 +2,7 @@ stop: whole filter, 72 and 80 kHz tones of 0.5 Vpp differential each, 75-sample 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include benches/dut.spice
+.include build/seq/seq.spice
 .include benches/common.spice
 
 * enable low for two clk1 periods; it rises a quarter period after a clk1 edge

@@ -2,6 +2,7 @@ wake: enable low for two periods, then high with the clocks running and no signa
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include benches/dut.spice
+.include build/seq/seq.spice
 .include benches/common.spice
 
 * enable low for two clk1 periods, high, then pulsed low for two periods once ready

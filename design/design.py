@@ -1,11 +1,27 @@
 """Design of the filter: prototype, sections, scaling, capacitors and PCC.
 
 Run as `python3 design/design.py`; it prints the design and writes
-design/units.json, the unit counts that the netlists are built from.  It exits
-with status 1 when a gate of the design fails.
+design/units.json, the unit counts that the netlists are built from.
+
+PCC: each site's C_P is printed from the closed-form per-phase charge balance
+of its on-phase with the whole output (pcc_closed_form, site_terms), for the
+product's far-plate form and for the switched form of the plan; the charge
+table only checks those sizes, at 10 kHz and at 1, 20, 30 and 36 kHz, and the
+best residue any C_P reaches is printed per site and phase.  The product's
+counts are those that the charge-table search (size_pcc) chose and the signoff
+run measured; where the closed form differs from them both are printed.
+
+Gates: every gate runs before anything is written.  If every gate is met the
+script writes the output and exits 0.  If a gate misses that signoff/pending
+lists by name (LISTED_MISSES: today the PCC charge gate, row
+design_pcc_charge_gate), the script still writes the output, so that the
+committed counts stay this script's, prints the miss and exits 1.  If any
+other gate misses, or a listed miss's row is no longer in signoff/pending, it
+writes nothing and exits 1.  No option changes this.
 """
 import argparse
 import json
+from collections import defaultdict
 import sys
 from pathlib import Path
 
@@ -13,8 +29,13 @@ import numpy as np
 import scipy.signal as sg
 from scipy.optimize import least_squares
 
+ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(ROOT))
 from scnet import Branch, Network, simulate  # noqa: E402
+# plate parasitics of a capacitor bank as a share of its capacitance, as the bank generator
+# writes them into the netlists: bottom plate (metal 3) with its wiring, top plate's wiring
+from netlist.mkbanks import BOTTOM_SHARE, TOP_SHARE  # noqa: E402
 
 FS = 600e3
 F_PASS = 36e3
@@ -42,6 +63,12 @@ ADC_SAMPLE_F = 2e-12
 TONE_HZ = 10e3
 TONE_PEAK_V = 0.25
 PCC_RESIDUE_LIMIT = 0.30
+# tones at which the charge table checks the PCC sizes (the gate is at TONE_HZ)
+PCC_CHECK_TONES_HZ = (10e3, 1e3, 20e3, 30e3, 36e3)
+
+# gate misses that signoff/pending lists by name: the script writes its output and exits 1
+PENDING = ROOT / "signoff" / "pending"
+LISTED_MISSES = {"pcc_charge": "design_pcc_charge_gate"}
 
 INTEGRATORS = ["int1", "int2", "int3", "int4", "int5"]
 SECTION_OF = {"int1": "sec1", "int2": "hiq", "int3": "hiq", "int4": "loq", "int5": "loq"}
@@ -376,9 +403,21 @@ def match_error(ref, other):
     return worst
 
 
-def charge_table(coeff, counts, with_pcc):
-    """Charge that each amplifier supplies in each phase for the 10 kHz tone,
-    half circuit, from the rounded capacitors."""
+def product_pcc(counts):
+    """The product's PCC capacitors as the charge table takes them: (node,
+    capacitance, far source, sign, driven phase, form), far-plate form."""
+    pcc = []
+    for node, (branch, far) in PCC_SITES.items():
+        n_pcc = counts[f"pcc_{node}"]
+        pcc.append((node, abs(n_pcc) * UNIT_F, far, 1.0 if n_pcc >= 0 else -1.0,
+                    counts.get(f"pccphase_{node}", 1), "far"))
+    return pcc
+
+
+def charge_series(coeff, counts, pcc, tone_hz=TONE_HZ):
+    """Signed charge that each amplifier supplies in each phase, half circuit,
+    from the rounded capacitors, for a tone of TONE_PEAK_V; the periods after
+    the start-up transient, at least one cycle of the tone."""
     caps = {name: abs(counts[name]) * UNIT_F for name in counts if not name.startswith("pccphase_")}
     c = rounded_coefficients(coeff, counts)
     branches = []
@@ -387,18 +426,23 @@ def charge_table(coeff, counts, with_pcc):
     feedback = {node: caps[node] for node in INTEGRATORS}
     load = {node: OUTPUT_LOAD_F for node in INTEGRATORS}
     net = Network(list(INTEGRATORS), branches, feedback, load, [("int5", None, (ADC_SAMPLE_F, 2))])
-    periods = 150
+    kept = max(60, int(np.ceil(FS / tone_hz)))
+    periods = 90 + kept
     n = np.arange(periods)
-    x = TONE_PEAK_V * np.sin(2 * np.pi * TONE_HZ / FS * n)
-    pcc = []
-    if with_pcc:
-        for node, (branch, far) in PCC_SITES.items():
-            n_pcc = counts[f"pcc_{node}"]
-            pcc.append((node, abs(n_pcc) * UNIT_F, far, 1.0 if n_pcc >= 0 else -1.0,
-                        counts.get(f"pccphase_{node}", 1)))
+    x = TONE_PEAK_V * np.sin(2 * np.pi * tone_hz / FS * n)
     _, _, q1, q2 = simulate(net, x, pcc)
-    keep = slice(periods - 60, periods)
-    return np.abs(q1[keep]).max(axis=0), np.abs(q2[keep]).max(axis=0)
+    keep = slice(periods - kept, periods)
+    return q1[keep], q2[keep]
+
+
+def charge_table(coeff, counts, with_pcc, tone_hz=TONE_HZ, pcc=None):
+    """Charge that each amplifier supplies in each phase for the tone (10 kHz
+    unless given), half circuit, from the rounded capacitors: the peak of each
+    phase.  pcc: the PCC capacitors to use instead of the product's."""
+    if pcc is None:
+        pcc = product_pcc(counts) if with_pcc else []
+    q1, q2 = charge_series(coeff, counts, pcc if with_pcc else [], tone_hz)
+    return np.abs(q1).max(axis=0), np.abs(q2).max(axis=0)
 
 
 def size_pcc(coeff, counts):
@@ -430,6 +474,365 @@ def size_pcc(coeff, counts):
     return counts
 
 
+def pcc_closed_form(load_terms, own_terms):
+    """C_P from its on-phase charge balance with the whole output.
+
+    In its on-phase the amplifier supplies Q = Q0 + C_P H.  Q0 = sum C_k r_k is
+    what it supplies without its PCC: its integrating capacitor and fixed load
+    for the output's step, each switched reader and plate for the output's end
+    level.  H = sum f_j r_j is the charge per farad of C_P: in its on-phase C_P
+    delivers C_P (v_source - v_out,end) (far-plate form: the far plate's step
+    less the output's).  Each r is a phasor per volt of the filter input,
+    real for a lone integrator.  Q = 0 gives C_P = -Q0 / H when Q0 and H are
+    in phase; in general the C_P that leaves the least peak charge over a
+    sinusoid is C_P = -Re(Q0 H*) / |H|^2, with the residue |Q0 + C_P H| / |Q0|.
+    A lone integrator (lone_integrator_terms) gives the thesis's
+    C_P = C_in (C_F + C_L) / (C_F - C_in).
+
+    Terms: (label, capacitance in F or factor, ratio).  Returns (C_P, Q0, H,
+    residue); a negative C_P asks for the opposite wiring."""
+    if not load_terms or not own_terms:
+        raise ValueError("the balance needs load terms and C_P's own terms")
+    for label, c, r in list(load_terms) + list(own_terms):
+        if not (np.isfinite(c) and c >= 0) or not np.isfinite(r):
+            raise ValueError(f"term {label!r}: capacitance {c!r}, ratio {r!r}")
+    q0 = complex(sum(c * r for _, c, r in load_terms))
+    h = complex(sum(c * r for _, c, r in own_terms))
+    scale = max(abs(c * r) for _, c, r in own_terms)
+    if abs(h) <= 1e-9 * scale or scale == 0:
+        raise ValueError("C_P moves no charge in its on-phase (H = 0)")
+    if q0 == 0:
+        raise ValueError("the on-phase carries no charge to compensate (Q0 = 0)")
+    cp = -(q0 * h.conjugate()).real / abs(h) ** 2
+    return cp, q0, h, abs(q0 + cp * h) / abs(q0)
+
+
+def lone_integrator_terms(c_in, c_f, c_l):
+    """A lone integrator's balance: its output starts the phase at zero and
+    ends at C_in / C_F of the source; C_P is charged to the source."""
+    for name, v, positive in (("C_in", c_in, True), ("C_F", c_f, True), ("C_L", c_l, False)):
+        if not np.isfinite(v) or v < 0 or (positive and v == 0):
+            raise ValueError(f"{name} = {v!r}")
+    k = c_in / c_f
+    load = [("C_F", c_f, k), ("C_L", c_l, k)]
+    own = [("C_P v_out,end", 1.0, k), ("C_P v_source", 1.0, -1.0)]
+    return load, own
+
+
+def on_phase(node):
+    """Phase in which the branch that a PCC site compensates delivers its charge."""
+    kind = next(br.kind for br in branch_list(defaultdict(float)) if br.name == PCC_SITES[node][0])
+    return {"d1": 2, "d2": 1, "f1": 1, "f2": 2}[kind]
+
+
+class Phasors:
+    """Integrator outputs at the end of each phase, per volt of the input
+    sampled at the end of phase 1, for a tone, from the rounded network."""
+
+    def __init__(self, rc, freq):
+        a, b = network(rc).response([freq], FS)
+        self.a = dict(zip(INTEGRATORS, a[0]))
+        self.b = dict(zip(INTEGRATORS, b[0]))
+        self.z = np.exp(-2j * np.pi * freq / FS)
+
+    def end(self, node, phase):
+        if node == "x":
+            if phase != 1:
+                raise ValueError("the input is sampled at the end of phase 1 only")
+            return 1.0
+        return self.a[node] if phase == 1 else self.b[node]
+
+    def step(self, node, phase):
+        start = self.z * self.b[node] if phase == 1 else self.a[node]
+        return self.end(node, phase) - start
+
+    def held(self, node, at, phase):
+        """The value at the end of phase `at` as seen in `phase`, which follows it."""
+        return self.end(node, at) * (self.z if (at == 2 and phase == 1) else 1.0)
+
+
+def site_terms(rc, caps, node, phase, own, others, ph):
+    """Charge terms of `node`'s amplifier in `phase`: its load without its own
+    PCC, and its own PCC per farad.  own: (far source, sign, driven phase,
+    form); others: the other sites' PCC as (node, capacitance, far, sign,
+    driven, form), whose plates this output may drive.  Loads: C_F, C_F's
+    bottom plate on the output, OUTPUT_LOAD_F, each switched reader with its
+    bottom plate (BOTTOM_SHARE), the ADC on int5 in phase 2, the far plates of
+    other sites on this output; C_P's own top plate (TOP_SHARE) in the
+    far-plate form."""
+    d = ph.step(node, phase)
+    e = ph.end(node, phase)
+    load = [("C_F", caps[node], d),
+            ("C_F bottom plate, %.0f%%" % (100 * BOTTOM_SHARE), BOTTOM_SHARE * caps[node], d),
+            ("fixed load OUTPUT_LOAD_F", OUTPUT_LOAD_F, d)]
+    for br in branch_list(rc):
+        if br.source != node or caps.get(br.name, 0) == 0:
+            continue
+        c = caps[br.name] * (1 + BOTTOM_SHARE)
+        label = "reader %s (%s) with bottom plate" % (br.name, br.kind)
+        if br.kind in (f"d{phase}", f"f{phase}"):
+            load.append((label, c, e))
+        elif br.kind == "u":
+            load.append((label, c, d))
+        elif br.kind == f"h{phase}":
+            load.append((label, c, e * (1 - ph.z)))
+    if node == "int5" and phase == 2:
+        load.append(("ADC sample", ADC_SAMPLE_F, e))
+    for other, cap, far, sign, driven, form in others:
+        if far != node or phase != driven or cap == 0:
+            continue
+        if form == "far":
+            load.append(("pcc_%s far plate" % other, cap, e - sign * ph.step(other, phase)))
+            load.append(("pcc_%s far plate's bottom plate" % other, BOTTOM_SHARE * cap, e))
+        else:
+            load.append(("pcc_%s charged" % other, cap, e - sign * ph.held(other, 3 - driven, phase)))
+    far, sign, driven, form = own
+    if form == "far":
+        if phase == driven:
+            far_step = sign * ph.end(far, phase)
+        else:
+            far_step = -sign * ph.held(far, driven, phase)
+        own_terms = [("C_P output step", 1.0, d), ("C_P top plate, %.0f%%" % (100 * TOP_SHARE), TOP_SHARE, d),
+                     ("C_P far-plate step", 1.0, -far_step)]
+    elif form == "switched":
+        own_terms = [] if phase == driven else [
+            ("C_P v_out,end", 1.0, e), ("C_P v_source", 1.0, -sign * ph.held(far, driven, phase))]
+    else:
+        raise ValueError(f"unknown pcc form {form!r}")
+    return load, own_terms
+
+
+def product_wiring(counts):
+    return {node: (PCC_SITES[node][1], 1.0 if counts[f"pcc_{node}"] >= 0 else -1.0,
+                   counts.get(f"pccphase_{node}", 1), "far") for node in PCC_SITES}
+
+
+def pcc_sizes(rc, caps, wiring, ph, passes=4):
+    """Closed-form C_P of every site for the given wiring (node -> far,
+    sign, driven, form).  The first pass has the other sites' PCC off; each
+    later pass loads each output with the others' sizes of the pass before.
+    A switched site whose sign is None takes the sign that gives a positive
+    C_P with the least residue.  A site whose balance asks for a negative C_P
+    (no capacitor of that wiring lowers its charge) is sized 0."""
+    wiring = dict(wiring)
+    sizes = {node: 0.0 for node in wiring}
+    result = {}
+    for k in range(passes):
+        others_all = [(n, sizes[n], *wiring[n]) for n in wiring]
+        new = {}
+        for node in wiring:
+            others = [o for o in others_all if o[0] != node]
+            far, sign, driven, form = wiring[node]
+            signs = (sign,) if sign is not None else (1.0, -1.0)
+            best = None
+            for sg_ in signs:
+                load, own = site_terms(rc, caps, node, on_phase(node), (far, sg_, driven, form), others, ph)
+                cp, q0, h, res = pcc_closed_form(load, own)
+                if best is None or (cp > 0, -res) > (best[1] > 0, -best[4]):
+                    best = (sg_, cp, q0, h, res, load, own)
+            wiring[node] = (far, best[0], driven, form)
+            new[node] = max(best[1], 0.0)
+            entry = result.setdefault(node, {})
+            if k == 0:
+                entry["alone"] = best[1]
+            entry.update(sign=best[0], cp=best[1], size=new[node], q0=best[2], h=best[3], residue=best[4],
+                         load=best[5], own=best[6], wiring=wiring[node])
+        sizes = new
+    # the phasor gate: each phase's charge with every site at its size against no PCC at all
+    others_all = [(n, sizes[n], *wiring[n]) for n in wiring]
+    for node in wiring:
+        others = [o for o in others_all if o[0] != node]
+        on, off = [], []
+        for phase in (1, 2):
+            load, own = site_terms(rc, caps, node, phase, wiring[node], others, ph)
+            load0, _ = site_terms(rc, caps, node, phase, wiring[node], [], ph)
+            q = sum(c * r for _, c, r in load) + sizes[node] * sum(c * r for _, c, r in own)
+            on.append(abs(q))
+            off.append(abs(sum(c * r for _, c, r in load0)))
+        result[node].update(on=on, off=off)
+    return result
+
+
+def print_site(node, entry, product_units):
+    phase = on_phase(node)
+    far, sign, driven, form = entry["wiring"]
+    where = ("far plate on %s%s in phase %d, on vcm in phase %d" % ("the crossed " if sign < 0 else "", far, driven,
+                                                                   3 - driven) if form == "far" else
+             "charged from %s%s in phase %d off the output, on the output in phase %d"
+             % ("the crossed " if sign < 0 else "", far, driven, 3 - driven))
+    print("  %s, on-phase %d (%s delivers), C_P %s:" % (node, phase, PCC_SITES[node][0], where))
+    print("    %-42s %9s %16s %16s" % ("term", "C (fF)", "ratio per V in", "charge (fC/V)"))
+    for label, c, r in entry["load"]:
+        print("    %-42s %9.1f %16s %16s" % (label, c * 1e15, polar(r), polar(c * r * 1e15)))
+    print("    %-42s %9s %16s %16s" % ("Q0, the on-phase charge without C_P", "", "", polar(entry["q0"] * 1e15)))
+    for label, f, r in entry["own"]:
+        print("    %-42s %9s %16s %16s" % (label, "x %.2f" % f, polar(r), ""))
+    print("    %-42s %9s %16s" % ("H, charge per farad of C_P", "", polar(entry["h"])))
+    cp = entry["cp"]
+    print("    C_P = -Re(Q0 H*)/|H|^2 = %.1f fF = %.2f units (other sites' PCC off: %.1f fF = %.2f units); "
+          "units.json %d" % (cp * 1e15, cp / UNIT_F, entry["alone"] * 1e15, entry["alone"] / UNIT_F, product_units))
+    if cp <= 0:
+        print("    no positive C_P: with either sign this form takes more charge from the output than it gives "
+              "(C_P v_out,end against C_P v_source); sized 0")
+    print("    on-phase residue %.0f%%; peak charge per phase with every site at its closed form against no PCC "
+          "(phasors, 0.5 V peak): phase 1 %.1f / %.1f fC, phase 2 %.1f / %.1f fC, gate %.0f%%"
+          % (100 * entry["residue"], entry["on"][0] * TONE_PEAK_V * 1e15, entry["off"][0] * TONE_PEAK_V * 1e15,
+             entry["on"][1] * TONE_PEAK_V * 1e15, entry["off"][1] * TONE_PEAK_V * 1e15,
+             100 * max(entry["on"]) / max(entry["off"])))
+
+
+def polar(v):
+    v = complex(v)
+    return "%.4g /%4.0f deg" % (abs(v), np.degrees(np.angle(v)))
+
+
+def best_residues(coeff, counts, node, form, others, tone_hz=TONE_HZ):
+    """The least peak charge any C_P of the given form can leave on `node`'s
+    amplifier, per phase and for the gate (the larger phase), against the copy
+    without PCC: over both signs, both phases for its source and C_P from 0 to
+    300 units.  The charge is linear in C_P, so two charge-table runs each
+    give the whole scan.  Returns {key: (residue, units, sign, driven)}."""
+    i = INTEGRATORS.index(node)
+    off1, off2 = charge_table(coeff, counts, False, tone_hz)
+    off = (off1[i], off2[i])
+    grid = np.arange(0, 300.25, 0.25)
+    best = {}
+    far = PCC_SITES[node][1]
+    for sign in (1.0, -1.0):
+        for driven in (1, 2):
+            if far == "x" and driven == 2:
+                continue  # the input is taken at the end of phase 1 only
+            base = [o for o in others if o[0] != node]
+            q0 = charge_series(coeff, counts, base + [(node, 0.0, far, sign, driven, form)], tone_hz)
+            qu = charge_series(coeff, counts, base + [(node, UNIT_F, far, sign, driven, form)], tone_hz)
+            peaks = []
+            for p in (0, 1):
+                g = qu[p][:, i] - q0[p][:, i]
+                peaks.append(np.abs(q0[p][None, :, i] + grid[:, None] * g[None, :]).max(axis=1))
+            for key, value in (("ph1", peaks[0] / off[0]), ("ph2", peaks[1] / off[1]),
+                               ("gate", np.maximum(peaks[0], peaks[1]) / max(off))):
+                j = int(np.argmin(value))
+                if key not in best or value[j] < best[key][0]:
+                    best[key] = (float(value[j]), float(grid[j]), sign, driven)
+    return best
+
+
+def pending_rows(path=PENDING):
+    """Names of the rows of signoff/pending (first word of each line); none if it is missing."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        return set()
+    return {line.split()[0] for line in text.splitlines() if line.strip()}
+
+
+def finish(failures, data, out, pending=PENDING):
+    """Writes the output after every gate has run: when every gate is met, or
+    when each miss is one that signoff/pending lists (LISTED_MISSES); then
+    exits 1 for any miss.  Any other miss writes nothing.  failures: (gate,
+    message)."""
+    rows = pending_rows(pending)
+    unlisted = []
+    for gate, message in failures:
+        row = LISTED_MISSES.get(gate)
+        if row in rows:
+            print("GATE FAILED: %s (listed in signoff/pending as %s)" % (message, row))
+        else:
+            print("GATE FAILED: %s" % message)
+            unlisted.append(message)
+    if unlisted:
+        print("not written: %s; %d gate miss(es) that signoff/pending does not list" % (out, len(unlisted)))
+        return 1
+    Path(out).write_text(json.dumps(data, indent=1) + "\n")
+    print("wrote %s" % out)
+    if failures:
+        return 1
+    print("all design gates met")
+    return 0
+
+
+def print_pcc_equations(coeff, counts):
+    """The closed-form C_P of every site in both forms, with its terms; the
+    charge table's check of those sizes at every tone; the best residue any
+    C_P reaches per site and phase; the closed form against units.json."""
+    rc = rounded_coefficients(coeff, counts)
+    caps = {name: abs(n) * UNIT_F for name, n in counts.items() if not name.startswith("pccphase_")}
+    ph = Phasors(rc, TONE_HZ)
+    print("PCC closed form: the on-phase charge balance of each site with its whole output, %.0f kHz" % (TONE_HZ / 1e3))
+    print("  phasors per volt of the input sampled at the end of phase 1, from the rounded network; C_F and the")
+    print("  readers from the unit counts; OUTPUT_LOAD_F %.0f fF is this script's estimate of the fixed output load"
+          % (OUTPUT_LOAD_F * 1e15))
+    print("  (CMFB capacitors, amplifier drains, switch junctions and wiring, of which the section netlists carry 80 fF")
+    print("  of output wiring); plate parasitics as netlist/mkbanks.py writes them into the banks: bottom %.0f%% of a"
+          % (100 * BOTTOM_SHARE))
+    print("  bank (C_F's output plate, each reader's signal plate, a far plate), top %.0f%% (the far-plate C_P's output"
+          % (100 * TOP_SHARE))
+    print("  plate); the switched C_P's plate parasitic is charged and delivered with it and counts in C_P; the")
+    print("  virtual-ground wiring ends each phase at zero and carries no charge then; the ADC loads int5 in phase 2,")
+    print("  which is no PCC site.  The lone integrator's C_P = C_in (C_F + C_L) / (C_F - C_in) is the case of an")
+    print("  output that starts the phase at zero.")
+    product = product_wiring(counts)
+    switched = {node: (PCC_SITES[node][1], None, 3 - on_phase(node), "switched") for node in PCC_SITES}
+    closed = {}
+    for form, wiring, title in (("far", product, "far-plate form, the product's wiring (netlist/branches.spice br_p)"),
+                                ("switched", switched, "switched form of the plan")):
+        print(" %s:" % title)
+        closed[form] = pcc_sizes(rc, caps, wiring, ph)
+        for node in PCC_SITES:
+            print_site(node, closed[form][node], abs(counts[f"pcc_{node}"]))
+
+    print("PCC sizes (units of %.1f fF); far-plate closed form with the other sites' PCC off and at their closed"
+          % (UNIT_F * 1e15))
+    print("  forms; lone equation C_in (C_F + C_L) / (C_F - C_in) with C_L = OUTPUT_LOAD_F:")
+    print("  %-5s %-11s %10s %11s %11s %13s %13s" % ("site", "compensates", "units.json", "far, alone", "far",
+                                                     "switched", "lone equation"))
+    units = {}
+    for node in PCC_SITES:
+        c_in = caps[PCC_SITES[node][0]]
+        lone = pcc_closed_form(*lone_integrator_terms(c_in, caps[node], OUTPUT_LOAD_F))[0]
+        units[node] = {form: int(round(closed[form][node]["size"] / UNIT_F)) for form in closed}
+        print("  %-5s %-11s %10d %11.2f %11.2f %13s %13.2f" % (
+            node, PCC_SITES[node][0], abs(counts[f"pcc_{node}"]), closed["far"][node]["alone"] / UNIT_F,
+            closed["far"][node]["cp"] / UNIT_F, "%.2f" % (closed["switched"][node]["cp"] / UNIT_F)
+            + (" (0)" if closed["switched"][node]["cp"] <= 0 else ""), lone / UNIT_F))
+    differ = [node for node in PCC_SITES if units[node]["far"] != abs(counts[f"pcc_{node}"])]
+    if differ:
+        print("  units.json keeps the product's counts, chosen by the charge-table search (size_pcc) and measured by")
+        print("  the signoff run; the far-plate closed form differs from them at "
+              + ", ".join("%s (%d units against %d)" % (n, units[n]["far"], abs(counts[f"pcc_{n}"])) for n in differ))
+
+    variants = [("units.json", product_pcc(counts))]
+    for form in ("far", "switched"):
+        variants.append(("%s closed" % form,
+                         [(node, units[node][form] * UNIT_F, PCC_SITES[node][1], closed[form][node]["sign"],
+                           closed[form][node]["wiring"][2], form) for node in PCC_SITES]))
+    print("PCC check, charge table: peak charge per phase (fC, half circuit, 0.5 V peak differential) and the larger")
+    print("  phase's peak with PCC against the copy's without (%); sizes: " + "; ".join(
+        "%s %s" % (name, ", ".join("%d" % round(c / UNIT_F) for _, c, *_ in pcc)) for name, pcc in variants))
+    print("  %-6s %-5s %15s" % ("tone", "", "off ph1 / ph2") + "".join(" %24s" % name for name, _ in variants))
+    for tone in PCC_CHECK_TONES_HZ:
+        off1, off2 = charge_table(coeff, counts, False, tone)
+        rows = [charge_table(coeff, counts, True, tone, pcc=pcc) for _, pcc in variants]
+        for i, node in enumerate(INTEGRATORS):
+            line = "  %-6s %-5s %7.1f / %5.1f" % ("%g kHz" % (tone / 1e3), node, off1[i] * 1e15, off2[i] * 1e15)
+            for q1, q2 in rows:
+                line += " %7.1f / %6.1f %5.0f%%" % (q1[i] * 1e15, q2[i] * 1e15,
+                                                   100 * max(q1[i], q2[i]) / max(off1[i], off2[i]))
+            print(line)
+
+    print("PCC best residue any C_P reaches, %.0f kHz, per site and phase (peak against the copy's; C_P in units,"
+          % (TONE_HZ / 1e3))
+    print("  sign -1 cross-coupled, 'src' the phase on its source; the other sites as in units.json for the far-plate")
+    print("  form and at their switched closed form for the switched form):")
+    others = {"far": product_pcc(counts), "switched": variants[2][1]}
+    for node in PCC_SITES:
+        for form in ("far", "switched"):
+            best = best_residues(coeff, counts, node, form, others[form])
+            print("  %-5s %-9s" % (node, form) + "".join(
+                "  %s %4.0f%% at %6.2f (sign %+d, src %d)" % (key, 100 * r, n, sg_, d)
+                for key, (r, n, sg_, d) in best.items()))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent / "units.json"))
@@ -450,7 +853,7 @@ def main(argv=None):
     coeff, fit_error = solve_coefficients(sec1, hiq, loq)
     print("coefficients solved, worst relative error %.1e" % fit_error)
     if fit_error > 1e-6:
-        failures.append("the integrator coefficients do not realise the sections")
+        failures.append(("fit", "the integrator coefficients do not realise the sections"))
 
     coeff, peaks = scale_dynamic_range(coeff)
     print("dynamic range: integrator peaks over 0-300 kHz relative to the output: "
@@ -488,15 +891,16 @@ def main(argv=None):
         if np.angle(p) >= 0:
             print("    pole |z| %.5f at %.2f kHz" % (abs(p), np.angle(p) * FS / 2 / np.pi / 1e3))
     if fig["ripple_db"] > RIPPLE_LIMIT_DB:
-        failures.append("rounded ripple %.3f dB over %.1f dB" % (fig["ripple_db"], RIPPLE_LIMIT_DB))
+        failures.append(("ripple", "rounded ripple %.3f dB over %.1f dB" % (fig["ripple_db"], RIPPLE_LIMIT_DB)))
     if fig["rejection_db"] < REJECTION_LIMIT_DB:
-        failures.append("rounded rejection %.2f dB under %.0f dB" % (fig["rejection_db"], REJECTION_LIMIT_DB))
+        failures.append(("rejection",
+                         "rounded rejection %.2f dB under %.0f dB" % (fig["rejection_db"], REJECTION_LIMIT_DB)))
 
     print("kT/C noise at 85 C, 0.1-36 kHz, differential: %.1f uVrms (budget %.0f)" % (noise * 1e6, NOISE_BUDGET_UV))
     for node in INTEGRATORS:
         print("  %s %.1f uVrms" % (node, per[node] * 1e6))
     if noise * 1e6 > NOISE_BUDGET_UV:
-        failures.append("kT/C noise %.1f uV over the budget" % (noise * 1e6))
+        failures.append(("noise", "kT/C noise %.1f uV over the budget" % (noise * 1e6)))
 
     q1_off, q2_off = charge_table(coeff, counts, False)
     q1_on, q2_on = charge_table(coeff, counts, True)
@@ -510,9 +914,11 @@ def main(argv=None):
         on = max(q1_on[i], q2_on[i])
         off = max(q1_off[i], q2_off[i])
         if node in PCC_SITES and on > PCC_RESIDUE_LIMIT * off:
-            failures.append("%s keeps %.0f%% of its charge with PCC" % (node, 100 * on / off))
+            failures.append(("pcc_charge", "%s keeps %.0f%% of its charge with PCC" % (node, 100 * on / off)))
         if node not in PCC_SITES and on > largest_off:
-            failures.append("%s supplies more with PCC than any amplifier without" % node)
+            failures.append(("pcc_load", "%s supplies more with PCC than any amplifier without" % node))
+
+    print_pcc_equations(coeff, counts)
 
     data = {
         "generator": "design/design.py",
@@ -533,15 +939,7 @@ def main(argv=None):
         "figures": {k: round(v, 4) for k, v in fig.items()},
         "ktc_noise_uv": round(noise * 1e6, 2),
     }
-    Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
-    print("wrote %s" % args.out)
-
-    if failures:
-        for f in failures:
-            print("GATE FAILED: " + f)
-        return 1
-    print("all design gates met")
-    return 0
+    return finish(failures, data, args.out)
 
 
 if __name__ == "__main__":

@@ -130,8 +130,18 @@ def simulate(network, x, pcc=()):
     end of phase 1 of period n.  Returns the integrator outputs at the end of
     phase 1 and phase 2, and the charge that each integrator's amplifier
     supplies in each phase (per half circuit, from the branches' absolute
-    capacitances).  pcc: (node, capacitance, far source, sign, driven phase)."""
+    capacitances).  pcc: (node, capacitance, far source, sign, driven phase),
+    optionally followed by its form: "far" (the default: one plate on the
+    output at all times, the far plate on the source in the driven phase and
+    on vcm in the other) or "switched" (charged from the source in the driven
+    phase while off the output, on the output only in the other phase)."""
     network.check()
+    pcc = [tuple(p) + ("far",) if len(p) == 5 else tuple(p) for p in pcc]
+    for p in pcc:
+        if p[5] not in ("far", "switched"):
+            raise ValueError(f"pcc on {p[0]}: unknown form {p[5]!r}")
+    # voltage each switched pcc capacitor holds, plate on the source or output side against vcm
+    pcc_held = {j: 0.0 for j in range(len(pcc))}
     k = len(network.integrators)
     idx = {node: i for i, node in enumerate(network.integrators)}
     periods = len(x)
@@ -173,7 +183,11 @@ def simulate(network, x, pcc=()):
                     m[row, col] -= c
                     rhs[row] -= c * held[b.name]
             end = np.linalg.solve(m, rhs)
-            charge = _ota_charge(network, idx, phase, start, end, held, x, n, pcc)
+            charge = _ota_charge(network, idx, phase, start, end, held, x, n, pcc, pcc_held)
+            for j, (node, cap, far, sign, driven, form) in enumerate(pcc):
+                if form == "switched":
+                    source = x[n] if far == "x" else end[idx[far]]
+                    pcc_held[j] = sign * source if phase == driven else end[idx[node]]
             for b in network.branches:
                 if b.kind == f"h{phase}":
                     held[b.name] = x[n] if b.source == "x" else end[idx[b.source]]
@@ -186,12 +200,12 @@ def simulate(network, x, pcc=()):
     return end1, end2, q1, q2
 
 
-def _ota_charge(network, idx, phase, start, end, held, x, n, pcc):
+def _ota_charge(network, idx, phase, start, end, held, x, n, pcc, pcc_held=None):
     """Charge each amplifier output supplies in one phase: its integrating
     capacitor, its fixed load, the branches that read it and its PCC
     capacitor (half circuit, all capacitances positive).  A PCC capacitor is
     (node, capacitance, far source, sign, phase in which the far plate is on
-    its source)."""
+    its source, and its form, "far" or "switched")."""
     delta = end - start
     q = np.array([(network.feedback[node] + network.load.get(node, 0.0)) * delta[i]
                   for i, node in enumerate(network.integrators)])
@@ -209,10 +223,18 @@ def _ota_charge(network, idx, phase, start, end, held, x, n, pcc):
     for node, i, c_ext in network.switched_loads:
         if phase == c_ext[1]:
             q[idx[node]] += c_ext[0] * end[idx[node]]
-    for node, cap, far, sign, driven in pcc:
-        # the far plate sits on the far source in phase `driven` and on vcm in the other
+    for j, (node, cap, far, sign, driven, *form) in enumerate(pcc):
         i = idx[node]
         value = lambda v: (x[n] if far == "x" else v[idx[far]])
+        if form and form[0] == "switched":
+            # charged to sign x source in phase `driven`, off the output; on the output in the other
+            if phase == driven:
+                if far != "x":
+                    q[idx[far]] += sign * cap * (sign * value(end) - pcc_held[j])
+            else:
+                q[i] += cap * (end[i] - pcc_held[j])
+            continue
+        # the far plate sits on the far source in phase `driven` and on vcm in the other
         far_now = sign * value(end) if phase == driven else 0.0
         far_before = 0.0 if phase == driven else sign * value(start)
         q[i] += cap * (delta[i] - (far_now - far_before))

@@ -208,16 +208,21 @@ landed after the second. "Run" has the meaning given above.
        times and costs HD3 (third attempt: -10.62 dB at tt, -51.23 dBc at ss_cold); the product
        keeps the far-plate form and meets the pcc row by raising int1, whose input branch and
        output branch PCC1 and PCC2 compensate, to 28 units.
-     - pcc bench at tt (signoff run of .ci/run on eadf957: 8.59 dB, -77.01 against -68.42 dBc); bias sweep of both builds at every corner
-       (run, doc/studies.md); the switched form's runs (doc/failures.md). The design script's
-       charge gate stays missed (pending).
+     - pcc bench at tt (signoff run of .ci/run on 5d129e0: 8.20 dB, -77.47 against -69.27 dBc); bias sweep of both builds at every corner
+       (run, doc/studies.md); the switched form's runs (doc/failures.md). The design script
+       prints the closed-form C_P of each site with its terms, for both forms, beside the counts
+       and checks them with its charge table; every gate runs before units.json is written
+       (tests/test_pcc_equation.py, tests/test_design.py; doc/studies.md, Closed-form PCC
+       equation). The closed-form far-plate sizes (int1 83 units with the other sites at theirs,
+       int2 65, int4 37, against 22, 56 and 16) leave more charge than the
+       counts the product keeps, and the charge gate stays missed (pending).
    * - V2
      - C_P2 loads int2 in both phases; flatness 0.537 dB at ss_cold.
      - high
      - Per-branch switches and no shunt capacitance on the filter's nodes; int1 at 28 units, the
        others at 16.
-     - gain bench at ss_cold (run gain28_ssc: 0.253 dB; signoff run of .ci/run on eadf957: 0.253 dB) and the
-       mismatch samples (same run: 0.127 to 0.146 dB).
+     - gain bench at ss_cold (run gain28_ssc: 0.253 dB; signoff run of .ci/run on 5d129e0: 0.253 dB) and the
+       mismatch samples (same run: 0.131 to 0.156 dB).
    * - V3
      - One tg size (2 / 4 um) serves 0.2 to 5.7 pF, so R x C spans a factor of 25 and HD3 at
        ss_cold rested on int1's distortion cancelling the switches'.
@@ -233,10 +238,12 @@ landed after the second. "Run" has the meaning given above.
        clkgen's late edges and loads the virtual grounds.
      - medium
      - The read 40 ns before each clk1 edge; 10 fF only on the sequencer's nets and the internal
-       nodes of its cells (rtl/gates2spice.py); the hd3 and pcc benches at reltol 5e-4.
+       nodes of its cells (rtl/gates2spice.py); the hd3 and pcc benches with the sequencer as
+       XSPICE logic, at reltol 1e-3.
      - Re-read of the bias sweep's tt runs at seven instants (run: at most 0.6 dB from 100 ns
        before the edge to the edge, doc/studies.md, Read instant); wake bench at tt (run: ready
-       at 42.93 us); reltol study on the product (doc/studies.md, Time-step tolerance).
+       at 42.93 us); reltol study on the product (run x10 to x125: halving 1e-3 moves HD3 by
+       0.21 dB; doc/studies.md, Time-step tolerance).
    * - V5
      - The one-shot bias start-up dies with the clocks while en is high.
      - medium

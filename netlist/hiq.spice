@@ -1,16 +1,11 @@
 * high-q biquad: int2 (damped, pcc) and int3 (notch); phase ports as in sec1
+* the drawn core (netlist/hiq_core.spice) with the loads that stay estimated until its
+* extracted netlist replaces them: the wiring, and each capacitor's plate parasitics (cw_*)
 
 .subckt hiq vdd vss o1p o1n o3p o3n vcm ib2 ib3 p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
-xota2 vdd vss vg2n vg2p o2p o2n vcm ib2 p1 p1b p2 p2b rst ota
-xcf2p vg2p o2p vss cb_cf_int2
-xcf2n vg2n o2n vss cb_cf_int2
-xrs2p vg2p o2p rst rstb vdd vss tgv
-xrs2n vg2n o2n rst rstb vdd vss tgv
-xota3 vdd vss vg3n vg3p o3p o3n vcm ib3 p1 p1b p2 p2b rst ota
-xcf3p vg3p o3p vss cb_cf_int3
-xcf3n vg3n o3n vss cb_cf_int3
-xrs3p vg3p o3p rst rstb vdd vss tgv
-xrs3n vg3n o3n rst rstb vdd vss tgv
+xcore vdd vss o1p o1n o3p o3n vcm ib2 ib3 p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb
++ vg2p vg2n o2p o2n vg3p vg3n h1_tp h1_tn h1_bp h1_bn h5_tp h5_tn h5_bp h5_bn h6_tp h6_tn h6_bp
++ h6_bn h2_tp h2_tn h2_bp h2_bn h3_bp h3_bn h7_tp h7_tn h7_bp h7_bn pcc2_fp pcc2_fn hiq_core
 
 * wiring, estimated
 cwv2p vg2p vss 40f
@@ -22,45 +17,23 @@ cwv3n vg3n vss 40f
 cwo3p o3p vss 80f
 cwo3n o3n vss 80f
 
-* h1: int1 into int2, delayed, non-inverting, compensated by pcc_int2
-* 4.60 pF nominal; tg 7.5 / 22.5 um; R x C 3.92 ns at ss_cold
-xh1 o1p o1n h1_bp h1_bn h1_tp h1_tn vg2p vg2n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss br_d wn=7.5 wp=22.5
-xh1p h1_tp h1_bp vss cb_h1
-xh1n h1_tn h1_bn vss cb_h1
-
-* h5: int3 back into int2, delayed, inverting
-* 5.11 pF nominal; tg 8 / 24 um; R x C 4.08 ns at ss_cold
-xh5 o3p o3n h5_bp h5_bn h5_tp h5_tn vg2n vg2p vcm p2 p2b p2e p2eb p1 p1b p1e p1eb vdd vss br_d wn=8 wp=24
-xh5p h5_tp h5_bp vss cb_h5
-xh5n h5_tn h5_bn vss cb_h5
-
-* h6: int2 damping, delayed, inverting
-* 1.53 pF nominal; tg 2.5 / 7.5 um; R x C 4.25 ns at ss_cold
-xh6 o2p o2n h6_bp h6_bn h6_tp h6_tn vg2n vg2p vcm p2 p2b p2e p2eb p1 p1b p1e p1eb vdd vss br_d wn=2.5 wp=7.5
-xh6p h6_tp h6_bp vss cb_h6
-xh6n h6_tn h6_bn vss cb_h6
-
-* h2: int2 into int3, delay-free, non-inverting
-* 3.68 pF nominal; tg 6 / 18 um; R x C 3.94 ns at ss_cold
-xh2 o2p o2n h2_bp h2_bn h2_tp h2_tn vg3n vg3p vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss br_f wn=6 wp=18
-xh2p h2_tp h2_bp vss cb_h2
-xh2n h2_tn h2_bn vss cb_h2
-
-* h3: int1 into int3, tracked in phase 1 and held, non-inverting
-* 1.84 pF nominal; tg 2 / 4 um, narrow, tracked and held; R x C 8.85 ns at ss_cold
-xh3 o1p o1n h3_bp h3_bn p1 p1b vdd vss br_h wn=2 wp=4
-xh3p vg3n h3_bp vss cb_h3
-xh3n vg3p h3_bn vss cb_h3
-
-* h7: int1 into int3, delay-free, inverting
-* 0.20 pF nominal; tg 2 / 6 um, narrow minimum; R x C 0.73 ns at ss_cold
-xh7 o1p o1n h7_bp h7_bn h7_tp h7_tn vg3p vg3n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss br_f wn=2 wp=6
-xh7p h7_tp h7_bp vss cb_h7
-xh7n h7_tn h7_bn vss cb_h7
-
-* pcc_int2: far plate on the int1 output in phase 2, on vcm in phase 1
-* 5.73 pF nominal; tg 2 / 4 um, narrow, far plate not bottom-plate sampled; R x C 27.52 ns at ss_cold
-xpcc2 o1p o1n pcc2_fp pcc2_fn vcm p2 p2b p1 p1b vdd vss br_p wn=2 wp=4
-xpcc2p o2p pcc2_fp vss cb_pcc_int2
-xpcc2n o2n pcc2_fn vss cb_pcc_int2
+* plate parasitics of each capacitor, estimated (top plate first, as in hiq_caps)
+xcf2p vg2p o2p vss cw_cf_int2
+xcf2n vg2n o2n vss cw_cf_int2
+xcf3p vg3p o3p vss cw_cf_int3
+xcf3n vg3n o3n vss cw_cf_int3
+xh1p h1_tp h1_bp vss cw_h1
+xh1n h1_tn h1_bn vss cw_h1
+xh5p h5_tp h5_bp vss cw_h5
+xh5n h5_tn h5_bn vss cw_h5
+xh6p h6_tp h6_bp vss cw_h6
+xh6n h6_tn h6_bn vss cw_h6
+xh2p h2_tp h2_bp vss cw_h2
+xh2n h2_tn h2_bn vss cw_h2
+xh3p vg3n h3_bp vss cw_h3
+xh3n vg3p h3_bn vss cw_h3
+xh7p h7_tp h7_bp vss cw_h7
+xh7n h7_tn h7_bn vss cw_h7
+xpcc2p o2p pcc2_fp vss cw_pcc_int2
+xpcc2n o2n pcc2_fn vss cw_pcc_int2
 .ends

@@ -3,7 +3,7 @@ instances named xpcc...) into a build folder, for the pcc bench."""
 import sys
 from pathlib import Path
 
-SOURCES = ("sec1.spice", "hiq.spice", "loq.spice")
+SOURCES = ("sec1.spice", "hiq.spice", "hiq_core.spice", "loq.spice")
 
 
 def strip(text):

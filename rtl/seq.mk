@@ -19,3 +19,7 @@ build/seq/seq.v: $(SEQ_SOURCES) rtl/synth.tcl rtl/seq.mk
 build/seq/seq.spice: build/seq/seq.v rtl/gates2spice.py $(SEQ_CELL_SPICE)
 	$(PYTHON) rtl/gates2spice.py $< $@ --cells $(SEQ_CELL_SPICE) --top seq \
 		--ports clk rstn bias_en int_rst clk_en ready --net-cap 10f --cell-cap 10f
+
+# the same gate netlist as XSPICE logic, for the long tone benches
+build/seq/seq_logic.spice: build/seq/seq.v rtl/gates2xspice.py rtl/gates2spice.py
+	$(PYTHON) rtl/gates2xspice.py $< $@ --top seq --ports clk rstn bias_en int_rst clk_en ready

@@ -10,7 +10,7 @@ import pytest
 from xschem import subckt_params
 
 ROOT = Path(__file__).resolve().parent.parent
-SECTIONS = [ROOT / "netlist" / n for n in ("sec1.spice", "hiq.spice", "loq.spice")]
+SECTIONS = [ROOT / "netlist" / n for n in ("sec1.spice", "hiq_core.spice", "loq.spice")]
 BENCH = ROOT / "benches" / "tg.sp"
 NARROW = (2.0, 4.0)
 

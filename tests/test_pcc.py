@@ -17,13 +17,17 @@ def test_every_section_has_pcc_lines():
     bank a half), and the copy drops exactly those."""
     import json
     units = json.loads((pcc.ROOT / "design" / "units.json").read_text())
-    section = {"int1": "sec1.spice", "int2": "hiq.spice", "int3": "hiq.spice", "int4": "loq.spice",
+    section = {"int1": "sec1.spice", "int2": "hiq_core.spice", "int3": "hiq_core.spice", "int4": "loq.spice",
                "int5": "loq.spice"}
-    for name in ("sec1.spice", "hiq.spice", "loq.spice"):
+    for name in ("sec1.spice", "hiq_core.spice", "loq.spice"):
         count = sum(1 for entry in units["pcc"] if section[entry["node"]] == name)
         assert count > 0, name
         text = (pcc.ROOT / "netlist" / name).read_text()
         assert len(strip(text).splitlines()) == len(text.splitlines()) - 3 * count
+    # the drawn core's wrapper holds each of its pcc capacitors' estimated plate loads, one a half
+    count = sum(1 for entry in units["pcc"] if section[entry["node"]] == "hiq_core.spice")
+    text = (pcc.ROOT / "netlist" / "hiq.spice").read_text()
+    assert len(strip(text).splitlines()) == len(text.splitlines()) - 2 * count
 
 
 def test_composed_deck_swaps_models_cells_and_sections(tmp_path):

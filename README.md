@@ -18,24 +18,25 @@ macro has a power-down pin and a sequenced wake-up that ends in `ready`.
 ## Results
 
 Every figure below is the product's own, from the `signoff run` of `.ci/run` on a clean clone of
-commit eadf957 (8 cores, verdict SIGNOFF PASS, 3855 s), on the schematic: no block is drawn yet,
-so no figure comes from an extracted layout. The circuit is PCC in its far-plate form, branch
-switches sized per branch, int1 at 28 bias units and int2 to int5 at 16, reltol 5e-4 for the hd3
-and pcc benches. Each row is the worst over the corners it is judged at; the corners are tt (1.8 V,
+commit 5d129e0 (8 cores, verdict SIGNOFF PASS, 4273 s), on the schematic: no figure comes from an
+extracted layout (the high-Q biquad's core is drawn since, see Layout, but the whole filter's
+configuration does not yet simulate it extracted). The circuit is PCC in its far-plate form, branch
+switches sized per branch, int1 at 28 bias units and int2 to int5 at 16, reltol 1e-3 for every
+bench, the hd3 and pcc benches with the sequencer as XSPICE logic. Each row is the worst over the corners it is judged at; the corners are tt (1.8 V,
 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
 
 | row | limit | figure | at | bench | met |
 |---|---|---|---|---|---|
-| HD3, 10 kHz, 1 Vpp | at most -60 dBc | -77.01, -73.30, -82.65, -86.57 | tt, ss_cold, ss_hot, ff_hot | hd3 | yes |
-| PCC improvement (copy without PCC minus filter) | at least 6 dB (stretch 10) | 8.59 (-77.01 against -68.42 dBc) | tt | pcc | yes (stretch no) |
-| passband gain at 5 kHz | -0.5 to 0.5 dB | 0.0007 to 0.0071 | every corner | gain | yes |
-| gain at 30 kHz minus gain at 5 kHz | -0.5 to 0.5 dB | 0.133, 0.253, 0.161, 0.095 | tt, ss_cold, ss_hot, ff_hot | gain | yes |
-| the same, five mismatch samples | -0.5 to 0.5 dB | 0.127 to 0.146 | tt | gain | yes |
+| HD3, 10 kHz, 1 Vpp | at most -60 dBc | -77.47, -72.94, -81.25, -84.13 | tt, ss_cold, ss_hot, ff_hot | hd3 | yes |
+| PCC improvement (copy without PCC minus filter) | at least 6 dB (stretch 10) | 8.20 (-77.47 against -69.27 dBc) | tt | pcc | yes (stretch no) |
+| passband gain at 5 kHz | -0.5 to 0.5 dB | 0.0005 to 0.0071 | every corner | gain | yes |
+| gain at 30 kHz minus gain at 5 kHz | -0.5 to 0.5 dB | 0.133, 0.253, 0.160, 0.095 | tt, ss_cold, ss_hot, ff_hot | gain | yes |
+| the same, five mismatch samples | -0.5 to 0.5 dB | 0.131 to 0.156 | tt | gain | yes |
 | rejection at 72 kHz | at least 55 dB | 56.80 | tt | stop | yes |
 | attenuation at 80 kHz (stretch) | at least 45 dB | 63.29 | tt | stop | yes |
 | output noise 0.1 to 36 kHz, estimate | at most 350 uVrms | 160.9 | ss_hot | model | yes |
-| HD3, model | at most -60 dBc | -78.09 (1.08 dB from the transistors' -77.01) | tt | model | yes |
-| supply current, running | at most 550 uA | 271.8 | tt | hd3 | yes |
+| HD3, model | at most -60 dBc | -78.09 (0.63 dB from the transistors' -77.47) | tt | model | yes |
+| supply current, running | at most 550 uA | 271.3 | tt | hd3 | yes |
 | supply current, power-down | at most 5 uA | 1.44 | ff_hot | pd | yes |
 | enable to ready | at most 60 us | 42.93 | every corner | wake | yes |
 | output common mode at ready | 890 to 910 mV | 902.2 to 904.5; 900.9 to 903.9 in five mismatch samples | every corner | wake | yes |
@@ -48,7 +49,8 @@ and pcc benches. Each row is the worst over the corners it is judged at; the cor
 | h5's tg and tgv R x C | at most 38 ns | 16.68 | every corner | tg | yes |
 
 The planted faults (an OTA tail at a quarter of its current, a bias start-up tied off, a
-sequencer that raises ready without its reset) were each caught by the same run. Rows not yet
+sequencer that raises ready without its reset) were each caught by the same run, and the layout
+fault (the capacitor array's mirror given the same half) by the run of signoff/hiq_core.toml. Rows not yet
 built or met stand in `signoff/pending`.
 
 The datasheet is doc/datasheet.md. Studies outside sign-off (the bias sweep, the hiq section deck,
@@ -66,13 +68,16 @@ Two commands set up a fresh machine and run the project:
 
 | command | what it does |
 |---|---|
-| `make typical` | installs the Python packages, builds every netlist from source and runs the whole filter at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 30 minutes on 5 cores, set by the hd3 bench at reltol 5e-4), printing one table of figures against the specification's rows |
+| `make typical` | installs the Python packages, builds every netlist from source and runs the whole filter at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 45 minutes, set by the hd3 bench, which took 44 minutes at tt in the signoff run on 5d129e0 with the cores shared), printing one table of figures against the specification's rows |
 | `make check` | installs the Python packages, builds every netlist and runs the tests (pytest) |
+| `make layout` | draws the high-Q biquad's core in Magic into `build/layout/` (a few seconds), which `signoff run signoff/hiq_core.toml` judges |
 
-`.ci/run` runs `make check` and then `signoff run` on each configuration in `signoff/`.
+`.ci/run` runs `make check` and `make layout` and then `signoff run` on each configuration in
+`signoff/`, printing each one's wall time (on commit 5d129e0: 4273 s for blellipticfilter and 823 s
+for hiq_core, 86 minutes for the whole of `.ci/run`).
 
 The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice,
-xschem, Yosys and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict,
+xschem, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict,
 and only SIGNOFF PASS is signed off. Everything not yet met or not yet built is listed, with its
 reason, in `signoff/pending`, which CI prints. The project's own limits are those of the
 specification, copied from the locked limits into `signoff/blellipticfilter.limits.toml`.
@@ -115,13 +120,45 @@ and int5 holds in phase 2, when the ADC samples it.
 | clkgen | xschem/clkgen.sch | early and late phases with complements, static when clk_en is low |
 | bias | xschem/bias.sch | beta multiplier with a switched-capacitor resistor of MIM units and start-up; a reference branch of five W 1 / L 8 pfet units (0.2025 uA each at tt) and one output an OTA, each a count of the same units from design/currents.json (int1 28, 5.67 uA at tt; int2 to int5 16, 3.24 uA); its start-up senses the core current, so the cell starts again after a collapse with en high (the clocks stopped) |
 | seq | rtl/seq.sv | wake-up sequencer, synthesised by Yosys to sky130_fd_sc_hd and written as SPICE |
-| sec1, hiq, loq | netlist/*.spice | sections of switches, unit capacitors and one ota per integrator |
+| sec1, hiq, loq | netlist/*.spice | sections of switches, unit capacitors and one ota per integrator; hiq is its drawn core hiq_core (netlist/hiq_core.spice) with the core's estimated wiring and plate loads |
+| hiq_core, hiq_caps | netlist/hiq_core.spice, layout/hiq_core.tcl | the high-Q biquad's core (both OTAs, reset, branch and PCC switches, the capacitor array hiq_caps), drawn by a Magic script |
 | blellipticfilter | netlist/blellipticfilter.spice | top cell |
 
 The schematics of ota, clkgen and bias are typed out by the scripts beside them
 (`xschem/*_sch.py`); tg and tgv are drawn by hand. xschem writes no parameters on the .subckt
 line of the cell it netlists as the top (top_is_subckt), so `make netlists` appends those of the
 symbol's template (tg's wn and wp) with xschem/subckt_params.py.
+
+## Layout
+
+`make layout` runs `layout/hiq_core.tcl` in Magic (batch), which draws the high-Q biquad's core
+from `design/units.json` and the netlists into `build/layout/` (never committed): the capacitor
+array `hiq_caps`, the OTA alone (`ota`) and the core `hiq_core`. Its devices are the kit's Magic
+generators (cap_mim_m3_1 7 x 7 um units, MOS with nf = 1 each in a tap ring of its own).
+
+- hiq_caps: all 890 units of the biquad's nine capacitors in 30 x 30 places and a ring of
+  dummies (32 x 32 units, 134 dummies on vss). Each capacitor fills the upper half in reading
+  order; a place holds the p or the n half by the parity of row plus column, and its point mirror
+  holds the other half, so both halves of every capacitor sit about the array's centre. Every unit
+  has the same two stubs to a metal-2 track under its row; metal-3 spines at the sides (p half
+  left, n half right) join the tracks.
+- hiq_core: each OTA's devices in rows of their own inside a p-tap guard ring, the switches in
+  shared rows, the MIM units of the OTAs' common-mode feedback in a row, and the array under them.
+  Every terminal leaves on a metal-2 stub to a metal-3 track in the channel beside its row, and each
+  track runs to its net's metal-4 spine on the left, which carries the port label.
+
+`signoff/hiq_core.toml` (kind analog) judges hiq_caps, ota and hiq_core. In its run by `.ci/run`
+on a clean clone of commit 5d129e0 (verdict SIGNOFF PASS, 823 s) every one has zero DRC errors in
+the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS (Magic
+extraction, Netgen): hiq_core is 513,900 um2 (hiq_caps 243,283 um2; ota alone 23,739 um2), with
+21.5 pF of extracted wiring capacitance (hiq_caps 14.6 pF, ota alone 1.39 pF). Its one row, on the extracted core
+alone (hiqcore bench: sec1 into hiq_core, 10 kHz, 1 Vpp), holds int3's gain within 0.029 to
+0.037 dB of the design's network over tt, ss_cold, ss_hot and ff_hot (limit 0.5 dB). Its planted
+layout fault (tests/faults/mirror_same_half.patch, the array's mirror given the same half) is
+caught by LVS. The figures of the whole filter above are still the schematic's: the whole
+filter's configuration does not yet take the extracted core.
+
+![hiq_core](doc/hiq_core.png)
 
 ## Bench conditions
 
@@ -138,9 +175,14 @@ which takes the same time steps 1.25 times as fast. The kit's standard-cell netl
 junction or wiring capacitance, without which the sequencer's flip-flops resolve wrongly at the
 analog circuit's time steps; the sequencer's own netlist carries 10 fF on each of its nets and on
 each internal node of its cells, and no other node of the filter has any added. The hd3 and pcc
-benches run at reltol 5e-4, the others at ngspice's default 1e-3; halving 5e-4 still moves HD3 at
-tt by 0.86 dB, towards lower distortion (doc/studies.md, Time-step tolerance), and
-signoff/pending lists this. The plain decks set `ng_nomodcheck`, as sign-off does, because the
+benches simulate the same gate netlist as XSPICE logic instead
+(build/seq/seq_logic.spice, written by rtl/gates2xspice.py, whose cell functions are tested
+against the kit's Liberty), and
+every bench runs at ngspice's default reltol 1e-3. With the logic, halving reltol moves HD3 at tt
+by 0.21 dB; with the sequencer's transistors it moved HD3 by 0.86 dB even at 5e-4, and those
+decks took 1.8 times as long to reach the same figure (doc/studies.md, Time-step tolerance). The wake, pd, gain, stop and
+hiqcore benches keep the sequencer's transistors, so that its cells run at every corner and in the
+mismatch samples. The plain decks set `ng_nomodcheck`, as sign-off does, because the
 kit's model check stops a run at ss on the bias cell's long narrow pfets.
 
 The block benches and the model's decks bias each OTA from the bias cell: a transient of the bias

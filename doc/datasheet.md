@@ -5,9 +5,10 @@ for the baseband of a low-power receiver, between the mixer and the ADC. It runs
 SKY130, is clocked at 600 kHz and passes 36 kHz. Passive charge compensation (PCC) is placed at the
 first integrator of each section. The filter has no trim, so every figure is untrimmed.
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit eadf957
-(verdict SIGNOFF PASS), on the transistor schematic (no block is drawn yet, so no figure is from
-an extracted layout) or from the project's Python model, as marked. The OTAs take 5.67 uA (int1, 28
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 5d129e0
+(verdict SIGNOFF PASS), on the transistor schematic (no figure is from an extracted layout: the
+high-Q biquad's core is drawn since, but the whole filter's configuration does not yet simulate it
+extracted) or from the project's Python model, as marked. The OTAs take 5.67 uA (int1, 28
 bias units) and 3.24 uA (int2 to int5, 16 units) at tt.
 
 ## Operating conditions
@@ -28,15 +29,15 @@ bias units) and 3.24 uA (int2 to int5, 16 units) at tt.
 
 | parameter | condition | value | limit | source |
 |---|---|---|---|---|
-| passband gain at 5 kHz | every corner | 0.0007 to 0.0071 dB | -0.5 to 0.5 dB | schematic |
-| gain at 30 kHz minus gain at 5 kHz | tt, ss_cold, ss_hot, ff_hot | 0.133, 0.253, 0.161, 0.095 dB | -0.5 to 0.5 dB | schematic |
-| gain at 30 kHz minus gain at 5 kHz | tt, five mismatch samples | 0.127 to 0.146 dB | -0.5 to 0.5 dB | schematic |
+| passband gain at 5 kHz | every corner | 0.0005 to 0.0071 dB | -0.5 to 0.5 dB | schematic |
+| gain at 30 kHz minus gain at 5 kHz | tt, ss_cold, ss_hot, ff_hot | 0.133, 0.253, 0.160, 0.095 dB | -0.5 to 0.5 dB | schematic |
+| gain at 30 kHz minus gain at 5 kHz | tt, five mismatch samples | 0.131 to 0.156 dB | -0.5 to 0.5 dB | schematic |
 | rejection at 72 kHz | tt | 56.8 dB | at least 55 dB | schematic |
 | attenuation at 80 kHz | tt | 63.3 dB | at least 45 dB | schematic |
-| HD3, 10 kHz, 1 Vpp | tt, ss_cold, ss_hot, ff_hot | -77.0, -73.3, -82.7, -86.6 dBc | at most -60 dBc | schematic |
-| HD3 improvement from PCC | tt | 8.6 dB (-77.0 against -68.4 dBc without PCC) | at least 6 dB | schematic |
+| HD3, 10 kHz, 1 Vpp | tt, ss_cold, ss_hot, ff_hot | -77.5, -72.9, -81.2, -84.1 dBc | at most -60 dBc | schematic |
+| HD3 improvement from PCC | tt | 8.2 dB (-77.5 against -69.3 dBc without PCC) | at least 6 dB | schematic |
 | in-band output noise, 0.1 to 36 kHz | ss_hot | 161 uVrms | at most 350 uVrms | model (estimate) |
-| supply current, running | tt | 272 uA | at most 550 uA | schematic |
+| supply current, running | tt | 271 uA | at most 550 uA | schematic |
 | supply current, power-down | ff_hot | 1.44 uA | at most 5 uA | schematic |
 | output in power-down | every corner | 899.96 to 899.98 mV common mode, 0 mV differential | | schematic |
 | enable to ready | every corner | 42.9 us | at most 60 us | schematic |
@@ -48,7 +49,30 @@ The in-band noise is an estimate from .noise: ngspice has no periodic noise anal
 devices are silent in transient, so the model adds the kT/C noise of every switched capacitor to
 the amplifiers' input noise from .noise of the OTA, each folded by its transfer to the output.
 
-## Use
+## Layout of the high-Q biquad's core
+
+The high-Q biquad's core, hiq_core (both OTAs, their reset switches, every branch and PCC switch
+and the common-centroid array of its 890 unit capacitors with 134 dummies), is drawn by
+`layout/hiq_core.tcl` (`make layout`) and judged alone by `signoff/hiq_core.toml`. From its run by
+`.ci/run` on a clean clone of commit 5d129e0 (verdict SIGNOFF PASS):
+
+| parameter | condition | value | limit | source |
+|---|---|---|---|---|
+| DRC errors, kit's KLayout deck and Magic's full rules | hiq_caps, ota, hiq_core | 0 | 0 | layout |
+| LVS, Magic extraction against the netlist | hiq_caps, ota, hiq_core | match | match | layout |
+| area | hiq_core (hiq_caps; ota alone) | 513,900 um2 (243,283; 23,739) | | layout |
+| extracted wiring capacitance | hiq_core (hiq_caps; ota alone) | 21.5 pF (14.6; 1.39) | | extracted layout |
+| int3's gain at 10 kHz minus the design's | tt, ss_cold, ss_hot, ff_hot | 0.034, 0.037, 0.029, 0.037 dB | -0.5 to 0.5 dB | extracted layout |
+
+The gain row drives sec1 (schematic, with the extracted OTA) into the extracted core with 1 Vpp
+differential at 10 kHz and reads int3's output once a period while it holds (hiqcore bench); the
+design's figure, -3.48 dB, is int3's response in the design's network with the unit counts. The
+extraction (capacitance only) puts 0.24 and 0.46 pF to vss on int2's two virtual grounds and 0.23
+and 0.37 pF on int3's, 1.3 to 2.7 times the estimated loads that netlist/hiq.spice adds to the
+schematic core; the two halves differ because the wiring of the switches and amplifiers is not
+mirrored (only the array is). Between its own plates each capacitor gets about 5% more (0.80 pF
+on int2's 14.9 pF), nearly the same share for every capacitor, so the ratios hold.
+
 
 Hold en low while vdd ramps and for at least two clk1 periods after the clocks start. en is
 asynchronous and passes through a two-flop synchroniser; the sequencer then enables the bias and

@@ -114,3 +114,15 @@ The third design review (V1) asked for PCC in the switched form of plan section 
 - hd3 bench at ss_cold: -51.23 dBc, int1's own output -62.85 dBc; the hd3 row (-60 dBc), met by the far-plate form, is missed.
 - gain bench at ss_cold: flatness 0.311 dB, passband gain -0.225 dB.
 The widened switches leave the figure where it was, so the switches' resistance does not bound it. What bounds it is the charge each capacitor takes back: in the switched form C_P must be charged to the output's own level (C_P v_out) in its on-phase, and at int2 and int4 the output's swing and phase differ from the source's, so most of the charge handed over is drawn back, and the difference lands on the OTA in the phase whose end the next stage samples. The design script's charge table showed the same before the build (best residues of 99% and 96% at int1 and int4, entry PCC gate missed at int1 and int4). This is the third recorded attempt at the switched form (the first: commit "PCC in its switched form with one current an OTA", entry PCC in its switched form at ss_cold, with its eight runs; the second: the same circuit with tg at W 4 / 12 um, doc/studies.md, Branch switches resized, runs l to n); the product keeps the far-plate form, which holds every row met today, and the pcc_improvement row stays listed with its best figure.
+
+## hiq_caps: MIM too close to other metal 3 (layout)
+The first capacitor array (layout/hiq_core.tcl) had 13,449 errors in Magic's full rules, most of them capm.11 (a MIM at least 1.34 um from unrelated metal 3) and via enclosures. Columns were 10 um apart, which left exactly 1.34 um between a MIM and its neighbour's bottom plate, and the channel's metal-3 jogs sat 0.8 um under the MIMs; the vias were painted as bare 0.4 um contacts with no metal beyond them. The columns are now 10.4 um apart, 1.4 um separate each row's bottom plates from its channel's first and last tracks, and each via is a 0.32 um contact in 0.6 um pads of both metals: zero errors in both decks (signoff/hiq_core.toml).
+
+## hiq_caps: a rerun painted over the last run's cell (layout)
+A rerun of the script after a change of pitch gave 23,151 errors: Magic loaded the cells that the previous run had saved in build/layout and painted the new array over the old one. The script now deletes its .mag and .gds files before it draws.
+
+## hiq_core: one MIM too many (layout)
+The first whole core failed LVS with 31 distinct MIMs against 30 (parallel units as one): a MIM from vg2p to vg2n. The script sorted devices into rows by a match of "cap" in the model name, which also took the array's instance (hiq_caps) and drew one unit for it in the OTAs' MIM row, wired to its first two nets. Rows now take only the kit's models (sky130_fd_pr__*); LVS matches.
+
+## ota: vias too close on short devices (layout)
+The first OTA cell had 83 errors in Magic's full rules, metal-1 and metal-2 spacing under 0.14 um. On the 0.42 / 0.35 um switches the gate's via sat on the gate contact, 0.12 um from a diffusion's metal, and on the 0.15 um-long devices of the reset inverter the two diffusions' vias were 0.12 um apart. The gate's via now sits just over its contact, and the diffusions' vias keep 0.24 um or more from the device's centre: zero errors in both decks.

@@ -343,26 +343,50 @@ copy without PCC is set by int1's settling instead (it stays near -68.3 dBc). Ra
 count with the pcc row met with margin at tt; at 24 it holds by 0.18 dB only. At 16 units each,
 the same branch's gain bench gave a flatness of 0.294 dB at ss_cold.
 
+Two sets nearer the edge, by `make biassweep` on the benches as they now stand (the sequencer as
+XSPICE logic, reltol 1e-3; run sweep17 of 2026-12-25, schematic, eight processes at once), at tt
+and ss_cold:
+
+| units int1..int5 | corner | HD3 with PCC (dBc) | HD3 without PCC (dBc) | PCC gain (dB) | idd with PCC (uA) |
+|---|---|---|---|---|---|
+| 26 16 16 16 16 | tt | -76.40 | -69.23 | 7.17 | 265.6 |
+| 26 16 16 16 16 | ss_cold | -71.59 | -61.13 | 10.46 | 237.3 |
+| 28 14 14 14 14 | tt | -73.50 | -63.49 | 10.01 | 248.5 |
+| 28 14 14 14 14 | ss_cold | -66.70 | -55.91 | 10.79 | 221.9 |
+
+Both sets hold the hd3 and pcc rows at these two corners with int1 stepped by 7% and int2 to int5
+by 12%; neither was run for flatness or at ss_hot and ff_hot, so the product keeps 28 and 16.
+
 ## Time-step tolerance
 
-On the product's circuit (per-branch switches, the sequencer-only shunt, int1 at 28 units and the
-others at 16), `make reltol` at tt gives:
+The hd3 and pcc benches simulate the sequencer as XSPICE logic of its gate netlist (rtl/gates2xspice.py)
+and run at ngspice's default reltol 1e-3. On the product's circuit (per-branch switches, int1 at
+28 units and the others at 16) the hd3 deck at tt, in plain ngspice with one process each and 8 to
+10 runs sharing the 8 cores (runs x10, x5, x25 and x125 of 2026-12-25, schematic), gives:
 
-| reltol | HD3 (dBc) | HD5 (dBc) | transient iterations | minutes | run |
+| reltol | HD3 (dBc) | HD5 (dBc) | accepted steps | transient iterations | minutes |
 |---|---|---|---|---|---|
-| 5e-4 | -77.13 | | | 28 | bias sweep, int1 = 28, tt (the same deck) |
-| 2.5e-4 | -77.99 | -118.95 | 662091 | 47.8 | reltol28_2p5e-4 |
+| 1e-3 | -77.50 | -117.44 | 141964 | 756783 | 22.6 |
+| 5e-4 | -77.29 | -120.45 | 189846 | 958555 | 43.7 |
+| 2.5e-4 | -77.19 | -118.26 | 236920 | 1138590 | 51.9 |
+| 1.25e-4 | -77.06 | -117.65 | 297280 | 1390131 | 60.2 |
 
-With int1 at 24 units reltol.py gave -74.41 dBc at 5e-4 (404128 iterations, 28.0 minutes), the
-bias sweep's figure for that set to 0.01 dB, so the two decks agree. Earlier, on the same design
-with all five OTAs at 16 units (switch widths of an earlier cut) and the benches' former 1e-3, halving reltol moved HD3 at tt from
--65.67 to -66.95 dBc (1.28 dB; 269445 and 403263 iterations, 19.9 and 30.2 minutes; runs on the
-branch of this work that was lost, see the bias sweep above). The hd3 and pcc benches therefore
-moved to 5e-4, where halving still moves HD3 by 0.86 dB, over the 0.5 dB asked. Each halving
-makes HD3 better, so the bench's figure lies on the safe side of the hd3 rows; for the pcc row
-the copy without PCC was not rerun at 2.5e-4. A tolerance at which halving moves HD3 by 0.5 dB or
-less has not been found for this circuit; 2.5e-4 would cost 1.7 times the hd3 and pcc benches'
-time in CI.
+Halving reltol from 1e-3 moves HD3 by 0.21 dB, and each further halving by 0.10 and 0.13 dB. The
+outputs sampled at 5e-4 and 2.5e-4 differ by 1.25 uV rms.
+
+With the sequencer's transistors in the same deck (the kit's cells, 10 fF on every node of the
+sequencer), the figure had not settled: -77.13 dBc at 5e-4 and -77.99 at 2.5e-4 (0.86 dB), with
+the sampled outputs 95 uV rms apart, mostly at the fundamental and the third harmonic, and
+-75.73 dBc at 5e-4 with the maximum step cut from 50 to 10 ns (104723 steps). With the step
+tolerance trtol at 1 instead of ngspice's 7, at 5e-4, the transistor deck gives -77.29 dBc, the
+logic deck's figure, at 198031 steps; method gear at 5e-4 gives -80.87 dBc (137213 steps). The
+XSPICE logic makes ngspice take about three times the time steps of the transistor deck at the
+same reltol (Simulation speed), which resolves the clock edges finely enough; the transistor deck
+needs as many steps to get there and then takes 1.8 times as long (79 against 43.7 minutes),
+because its 366 transistors take about half of each evaluation. With int1 at 24 units reltol.py
+gave -74.41 dBc at 5e-4 with the transistor deck, and on the design with all five OTAs at 16 units
+halving reltol from 1e-3 moved HD3 by 1.28 dB (runs on a branch of this work that was lost, see
+the bias sweep above); those figures were made with the sequencer's transistors.
 
 The earlier study, on the first circuit:
 
@@ -427,6 +451,28 @@ HD5 by 11 dB, and a longer maximum step or the gear method move the output as mu
 reltol, so none of them is used. No option found here brings a whole-filter run down by more
 than the solver's factor.
 
+On the product's circuit the sequencer's transistors are the largest single cost. The hd3 deck cut
+to 60 us at tt at reltol 5e-4, run side by side (runs base2 and noseq of 2026-12-25), took 297.6 s
+of transient time with the sequencer's cells (7537 accepted steps, 45585 iterations) and 151.7 s
+with the sequencer replaced by ideal sources of the same edges (6751 steps, 38553 iterations): its
+366 transistors, of about 1250 in the filter, take half of the time. As XSPICE logic of the same
+gate netlist (rtl/gates2xspice.py) the deck took 292.7 s at 19554 steps: from the first clock edge
+inside the filter ngspice takes about 600 steps a clock period instead of about 210. Gate and
+bridge delays from 1 ps to 1 ns, and ideal sources in place of the output bridges, leave the count
+unchanged (runs l0 to l2, e4, e6, e7), and a 100 us RC deck with one adc_bridge and one flip-flop
+shows the same restart of the step from 10 ps at each event (5216 steps against 3853). The logic
+deck is therefore not faster at the same reltol, but its steps resolve the clock edges, its HD3 is
+settled at 1e-3 (Time-step tolerance), and at 1e-3 it takes half the time of the transistor deck at
+5e-4 (22.6 against 43.7 minutes in these study runs). In the signoff run of .ci/run on 5d129e0,
+with nine or ten runs sharing the 8 cores, the hd3 runs with the logic at 1e-3 took 43 to 47
+minutes each, as long as the transistor deck at 5e-4 had taken in the run on eadf957 (41 to 46), so
+the change bought the tolerance and not sign-off time. The gain bench at tt with the logic at 1e-3 took longer than
+with the transistors (27.2 minutes against 20.9 in the signoff run of .ci/run on eadf957, run
+gainx; flatness 0.133 dB in both), so the gain and stop benches keep the transistors. The
+hiqcore bench (sec1 into the drawn core, 303 us at a 20 ns maximum step) with the logic took 24
+minutes for its four corners at once in a run of signoff/hiq_core.toml (SIGNOFF PASS), against
+about 33 minutes for four corners two at a time with the transistors, so it keeps them too.
+
 ## A bias that restarts
 
 The design review's third round (V5) found that the bias start-up acted only at enable or a
@@ -482,3 +528,65 @@ or three or two load devices instead of four, gave 13.45 to 13.51 us at ss_cold
 0.806 uA, output common mode 899.98 mV, differential 0 mV, as with the one-shot cell. The planted
 fault bias_no_startup (kick device's gate on vss) leaves the startup bench at 1000 us at tt (run
 startup_tt_fault).
+
+## Closed-form PCC equation
+
+`make design` (the design script on commit a9e08d2; model only, the script's phase-accurate
+network, no transistor run) prints each PCC site's C_P from the charge balance of its on-phase with
+the whole output, at 10 kHz. The on-phase is phase 2 at every site, in which s1b, h1 and l1
+deliver. The amplifier then supplies Q0 + C_P H, where Q0 is its charge without its own C_P and H
+the charge per farad of C_P: in its on-phase C_P delivers C_P (v_source - v_out,end) in the
+switched form, and C_P times the far plate's step less the output's in the far-plate form. Every
+term is a phasor per volt of input from the rounded network; where Q0 and H are out of phase, the
+script takes C_P = -Re(Q0 H*) / |H|^2, the size that leaves the least peak charge. For a lone
+integrator (output from zero to C_in/C_F of its source) this is the thesis's
+C_P = C_in (C_F + C_L) / (C_F - C_in) (tests/test_pcc_equation.py). The loads are C_F, the design
+script's 350 fF fixed output load (CMFB capacitors, amplifier drains, switch junctions and wiring;
+the section netlists carry 80 fF of it as output wiring), the plate parasitics that
+netlist/mkbanks.py writes into the banks (bottom plate 4%: C_F's output plate, each reader's signal
+plate, a far plate; top plate 1%: the far-plate C_P's output plate), the switched readers of that
+phase, and the far plates of other sites that the output drives. The ADC loads int5 only, which
+has no PCC.
+
+On-phase terms, charge per volt of input (fC/V, magnitude / angle in degrees):
+
+| site | C_F, its plate and the fixed load | readers in phase 2 | other sites' far plates | Q0 | H far-plate form | H switched form |
+|---|---|---|---|---|---|---|
+| int1 | 1211 / 0 | s1d 1953 / -21 | pcc_int2 at 65 units: 4469 / -19 and its plate 245 / -21 | 7817 / -17 (3116 / -13 without pcc_int2) | 0.881 / 180 | 0.351 / -114 |
+| int2 | 3956 / -23 | h6 524 / -5 | none | 4455 / -21 | 0.667 / 161 | 0.509 / 144 |
+| int4 | 1910 / -28 | none | none | 1910 / -28 | 0.502 / 152 | negative C_P with either sign |
+
+Sizes in units of 102.2 fF:
+
+| site | units.json (charge-table search, measured by the signoff run) | far-plate closed form, other sites off | far-plate closed form | switched closed form | lone equation |
+|---|---|---|---|---|---|
+| int1 | 22 | 33.77 | 83.14 | 16.32 | 12.93 |
+| int2 | 56 | 65.29 | 65.29 | 82.95 | 66.57 |
+| int4 | 16 | 37.19 | 37.19 | none (-13.18) | 35.68 |
+
+The charge table checks these sizes (same run): the larger phase's peak charge with PCC against the
+copy's without, at 0.5 V peak differential.
+
+| tone | int1: units.json / far closed / switched closed | int2 | int4 |
+|---|---|---|---|
+| 10 kHz | 165 / 355 / 232% | 19 / 24 / 89% | 55 / 106 / 100% |
+| 1 kHz | 168 / 329 / 244% | 10 / 19 / 86% | 55 / 85 / 100% |
+| 20 kHz | 181 / 417 / 193% | 48 / 47 / 100% | 105 / 167 / 100% |
+| 30 kHz | 196 / 477 / 85% | 90 / 91 / 100% | 142 / 220 / 100% |
+| 36 kHz | 205 / 506 / 137% | 128 / 133 / 122% | 141 / 224 / 100% |
+
+The best residue any C_P reaches at 10 kHz (same run, over both signs and both phases for the
+source), phase 1 / phase 2 / larger phase: far-plate form int1 11 / 64 / 165%, int2 21 / 3 / 19%,
+int4 99 / 0 / 54%; switched form int1 241 / 98 / 232% (with pcc_int2 at its switched closed form
+charged from int1 in phase 1), int2 29 / 25 / 89%, int4 96 / 100 / 100%.
+
+The far-plate closed form balances its on-phase (int4 to 0%, int2 to 3% of Q0; int1 to 29%) but
+the far plate takes the same charge back in phase 1, so the larger phase grows: with the closed-form
+sizes the gate is missed further at int1 and int4 than with the search's counts. int1's on-phase
+charge is mostly pcc_int2's far plate, which int1 drives, and its s1d reader. The closed form for
+int4 in the far-plate form is the lone equation itself (int3 holds in phase 2, so the far plate
+steps by the very sample l1 took). The switched form cannot compensate int4 from int3 (its output
+ends phase 2 above the int3 sample that C_P would carry) and leaves 98% of int1's phase-2 charge.
+The product keeps the search's counts (22, 56, 16), which the signoff run measured; the closed
+forms differ from them by 61, 9 and 21 units in the far-plate form, and the charge gate stays
+missed at int1 and int4 (signoff/pending, design_pcc_charge_gate).
