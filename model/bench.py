@@ -5,7 +5,9 @@ from those runs, and prints the model's figures.
 Runs under signoff as a command bench with cell = ["ota", "tg", "tgv", "bias"]:
 every deck includes $SIGNOFF_HEADER (models, temperature, vdd) and
 $SIGNOFF_NETLIST (those cells), runs in $SIGNOFF_DIR, and the bench starts
-in the project's root.
+in the project's root.  After its figures it writes the noise estimate's
+densities, the integrands of noise_uvrms, to $SIGNOFF_DIR/noise_density.csv
+(doc/noise_plot.py draws them).
 """
 import json
 import os
@@ -37,6 +39,8 @@ TONE_PEAK_V = 0.25
 FIRST_PERIOD = 201
 SAMPLES = 120
 CYCLES = 2
+
+DENSITY_CSV = "noise_density.csv"
 
 
 def plain_deck(name, header, netlist):
@@ -163,11 +167,26 @@ def hd3(model):
     return harmonic_dbc(out, CYCLES, 3), tone(out, CYCLES), end2
 
 
+def write_densities(path, freqs, per_density, corner, temp_c):
+    """Writes the noise densities (V^2/Hz, one-sided, differential output)
+    as CSV: the corner and temperature as '# key = value' lines, then
+    frequency, total and each integrator's kT/C and OTA density."""
+    names = ["freq_hz", "total_v2_hz"]
+    columns = [np.asarray(freqs, float), sum(k + o for k, o in per_density.values())]
+    for node, (ktc, ota) in per_density.items():
+        names += [f"ktc_{node}_v2_hz", f"ota_{node}_v2_hz"]
+        columns += [ktc, ota]
+    lines = ["# output noise density of the model's estimate (model/bench.py), one-sided, differential, V^2/Hz",
+             f"# corner = {corner}", f"# temp_c = {temp_c:g}", ",".join(names)]
+    lines += [",".join(f"{v:.6e}" for v in row) for row in np.column_stack(columns)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def environment():
     try:
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                 Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]),
-                Path(os.environ.get("PDK_ROOT", "/opt/pdk")))
+                Path(os.environ.get("PDK_ROOT", "/opt/pdk")), os.environ["SIGNOFF_CORNER"])
     except KeyError as err:
         raise ParameterError(f"{err.args[0]} is not set") from None
     except ValueError as err:
@@ -176,7 +195,7 @@ def environment():
 
 def main():
     try:
-        header, netlist, work, temp_c, pdk_root = environment()
+        header, netlist, work, temp_c, pdk_root, corner = environment()
         for path in (header, netlist):
             if not path.is_file():
                 raise ParameterError(f"no file at {path}")
@@ -187,7 +206,9 @@ def main():
         model = Filter(units, p)
         hd3_pcc, fundamental, _ = hd3(model)
         hd3_nopcc, _, _ = hd3(Filter(units, p, pcc=False))
-        total, per = noise.estimate(model)
+        freqs = noise.band_grid()
+        per_density = noise.densities(model, freqs)
+        total, per = noise.integrate(freqs, per_density)
         elapsed = time.time() - start
         taus = {ph: model.phases[ph].time_constants(2 * model.amps.gm_s) for ph in (1, 2)}
     except (ParameterError, MeasurementError, ValueError, OSError) as err:
@@ -229,6 +250,11 @@ def main():
             print(f"model/bench.py: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.4f}")
+    try:
+        write_densities(work / DENSITY_CSV, freqs, per_density, corner, temp_c)
+    except OSError as err:
+        print(f"model/bench.py: {err}", file=sys.stderr)
+        return 1
     return 0
 
 
