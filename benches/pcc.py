@@ -3,8 +3,10 @@ branches, at the same bias, as two ngspice processes at once; prints the
 HD3 of both and the improvement (copy minus filter, in dB).
 
 Runs under signoff as a command bench: the models come from
-$SIGNOFF_HEADER, the listed cells from $SIGNOFF_NETLIST, the work folder is
-$SIGNOFF_DIR, and it starts in the project's root.
+$SIGNOFF_HEADER, the listed cells from $SIGNOFF_NETLIST (the drawn core
+hiq_core among them, extracted, whose PCC devices the copy drops by
+netlist/nopcc.py's strip_cells), the work folder is $SIGNOFF_DIR, and it
+starts in the project's root.
 """
 import os
 import subprocess
@@ -16,14 +18,16 @@ sys.path.insert(0, str(ROOT))
 from benches import tones  # noqa: E402
 from benches.spectrum import MeasurementError, read_columns  # noqa: E402
 from benches.hd3deck import KIT_CELLS, SECTIONS, hd3_deck  # noqa: E402
-from netlist.nopcc import strip  # noqa: E402
+from netlist.nopcc import strip, strip_cells, subckt_names  # noqa: E402
 
 
 
-def compose(header, cells, kit_cells, section_folder):
-    """The hd3 deck with signoff's models and cells and the given sections."""
+def compose(header, cells, kit_cells, section_folder, supplied=()):
+    """The hd3 deck with signoff's models and cells and the given sections;
+    a section that the cells netlist supplies (the drawn core, extracted) is
+    taken from the cells netlist alone."""
     return hd3_deck([f".include {header}", f".include {cells}", f".include {kit_cells}"], section_folder,
-                    skip_cells=True)
+                    skip_cells=True, supplied=supplied)
 
 
 def environment():
@@ -39,15 +43,18 @@ def main():
         header, cells, work, kit_cells = environment()
         if not cells.is_file():
             raise MeasurementError(f"no netlist at {cells}")
-        builds = {"pcc": ROOT / "netlist", "nopcc": work / "nopcc_sections"}
-        builds["nopcc"].mkdir(parents=True, exist_ok=True)
+        cell_text = cells.read_text()
+        supplied = subckt_names(cell_text)
+        builds = {"pcc": (ROOT / "netlist", cells), "nopcc": (work / "nopcc_sections", work / "nopcc_cells.spice")}
+        builds["nopcc"][0].mkdir(parents=True, exist_ok=True)
         for name in SECTIONS:
-            (builds["nopcc"] / name).write_text(strip((ROOT / "netlist" / name).read_text()))
+            (builds["nopcc"][0] / name).write_text(strip((ROOT / "netlist" / name).read_text()))
+        builds["nopcc"][1].write_text(strip_cells(cell_text))
         runs = {}
-        for build, sections in builds.items():
+        for build, (sections, build_cells) in builds.items():
             folder = work / build
             folder.mkdir(parents=True, exist_ok=True)
-            (folder / "deck.sp").write_text(compose(header, cells, kit_cells, sections))
+            (folder / "deck.sp").write_text(compose(header, build_cells, kit_cells, sections, supplied))
             log = open(folder / "run.log", "w")
             runs[build] = (subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                             stderr=subprocess.STDOUT), log)

@@ -8,17 +8,26 @@
 # hiq_caps (netlist/hiq_core.spice): every hiq capacitor in one common-centroid array of
 # cap_mim_m3_1 units from the kit's generator, with a ring of dummy units.
 #  - The interior is R x C places.  The upper half is filled capacitor by capacitor in reading
-#    order; a place (r, c) holds the p half when r + c is even and the n half when odd, and its
-#    point mirror about the array's centre holds the same capacitor's other half.  Each
-#    capacitor thus has k units a half, and both halves' centroids lie on the array's centre to
-#    within the checkerboard's odd row: a linear gradient of the MIM's thickness moves neither
-#    half nor any ratio.  Spare places and the ring are dummies with both plates on vss.
-#  - Under each row a channel holds one metal-2 track for each net of that row.  Each unit
-#    drops its top plate on metal 4 (via 3, then a metal-3 jog to via 2) and its bottom plate on
-#    metal 3 (via 2) to its net's track: the same two stubs in every unit, so both halves are
-#    routed alike.  Vertical metal-3 spines beside the array join each net's tracks, the p
-#    half's nets on the left, the n half's on the right, and carry the port labels; they reach
-#    the array's top edge, where the core's wiring takes them.
+#    order; a place (r, c) holds the p half when r is even and the n half when odd, and its
+#    point mirror about the array's centre (an odd row for an even one, as R is even) holds the
+#    same capacitor's other half.  Each capacitor thus has k units a half, interdigitated row by
+#    row, and both halves' centroids lie on the array's centre: a linear gradient of the MIM's
+#    thickness moves neither half nor any ratio.  Spare places and the ring are dummies with
+#    both plates on vss.  A unit's neighbours in its row are of its own half: in a checkerboard
+#    each unit's top plate lay beside the other half's bottom plates, which took 13% from h7.
+#  - Under each row a channel holds one metal-2 track for each net of that row (all of the
+#    row's half) and a last vss track the row's whole width, which shields the next row, of the
+#    other half.  Each unit drops its top plate on metal 4 (via 3, then a metal-3 jog to via 2)
+#    and its bottom plate on metal 3 (via 2) to its net's track: the same two stubs in every
+#    unit, so both halves are routed alike.  The tracks' order (track_order) keeps the nets
+#    whose charge goes straight into an integrator apart from the driven ones.  Vertical
+#    metal-3 spines beside the array join each net's tracks, the p half's nets on the left, the
+#    n half's on the right, and carry the port labels; they reach the array's top edge, where
+#    the core's wiring takes them.
+#  - In the core the same nets keep to the middle of each channel, and their vertical spines
+#    lie together between two vss shield spines (draw_block's quiet nets).  With the
+#    couplings this removes (1.5 pF in all onto those nets, 0.4 pF left, measured on the
+#    extraction) every capacitor's extracted value is its units plus 5.2 to 5.7%.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -115,7 +124,7 @@ foreach cap $caps {
         set c [expr {$slot % $C}]
         set mr [expr {$R - 1 - $r}]
         set mc [expr {$C - 1 - $c}]
-        if {($r + $c) % 2 == 0} {
+        if {$r % 2 == 0} {
             set place([expr {$r + 1}],[expr {$c + 1}]) [list $tpn $bpn $name]
             set place([expr {$mr + 1}],[expr {$mc + 1}]) [list $tnn $bnn $name]
         } else {
@@ -142,6 +151,56 @@ proc plate_order {nets} {
     return [concat $tops $others]
 }
 
+# order of a channel's tracks.  The nets whose charge goes straight into an integrator (the
+# virtual grounds and the branches' top plates, which are on a virtual ground or on vcm, and
+# h3's bottom plates, which float while h3 holds) come first; then vss; then the nets that the
+# amplifiers and switches drive (the outputs and the other bottom plates).  The first group is
+# the p half's nets in name order, then the n half's reversed, with h3's bottom plates in the
+# middle beside their own top plates (int3's virtual grounds, crossed); the second group is the
+# n half's in name order, then the p half's reversed.  A channel of the array holds one half;
+# the core's channels hold both (channel_side).
+proc half_lists {nets} {
+    set ps {}
+    set ns {}
+    foreach n [lsort $nets] {
+        if {[string match *p $n]} { lappend ps $n } elseif {[string match *n $n]} { lappend ns $n } else {
+            error "array net $n is in neither half"
+        }
+    }
+    return [list $ps $ns]
+}
+proc track_order {nets} {
+    global top_nets
+    set quiet {}
+    set held {}
+    set driven {}
+    set v {}
+    foreach n $nets {
+        if {$n eq "vss"} {
+            set v $n
+        } elseif {[string match h3_b* $n]} {
+            lappend held $n
+        } elseif {[lsearch -exact $top_nets $n] >= 0 && ![string match o* $n]} {
+            lappend quiet $n
+        } else {
+            lappend driven $n
+        }
+    }
+    lassign [half_lists $quiet] qp qn
+    lassign [half_lists $driven] dp dn
+    # h3's n half's bottom plate beside vg3p, its p half's beside vg3n
+    return [concat $qp [lsort $held] [lreverse $qn] $v $dn [lreverse $dp]]
+}
+
+# the quiet nets of a list (track_order's first group) in its order
+proc quiet_order {nets} {
+    set held {}
+    set rest {}
+    foreach n $nets { if {[string match h3_b* $n]} { lappend held $n } else { lappend rest $n } }
+    lassign [half_lists $rest] qp qn
+    return [concat $qp [lsort $held] [lreverse $qn]]
+}
+
 # tracks of each row's channel, and the channel height from the fullest row
 set maxt 0
 for {set r 0} {$r < $NR} {incr r} {
@@ -151,8 +210,9 @@ for {set r 0} {$r < $NR} {incr r} {
             if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
         }
     }
-    set tracks($r) [plate_order $nets]
-    set maxt [expr {max($maxt, [llength $nets])}]
+    # a last vss track, the row's whole width, shields the next row's units (the other half)
+    set tracks($r) [concat [track_order $nets] vss]
+    set maxt [expr {max($maxt, [llength $tracks($r)])}]
 }
 set py [expr {2 * $plate_y + 2 * $row_gap + $maxt * $tp}]
 
@@ -197,9 +257,10 @@ for {set r 0} {$r < $NR} {incr r} {
         rect m3 [expr {$x - $sw / 2}] [expr {$ytb - $sw / 2}] [expr {$x + $sw / 2}] [expr {$yc - $plate_y + 0.2}]
         via via2 $x $ytb
     }
+    set i 0
     foreach net $tracks($r) {
-        set i [lsearch -exact $tracks($r) $net]
         lappend ys($net) [expr {$ch_top - $tw / 2 - $i * $tp}]
+        incr i
     }
 }
 
@@ -240,7 +301,10 @@ for {set r 0} {$r < $NR} {incr r} {
     set i 0
     foreach net $tracks($r) {
         set y [expr {$ch_top - $tw / 2 - $i * $tp}]
-        if {$spine_x($net) < 0} {
+        if {$i == [llength $tracks($r)] - 1} {
+            # the shield
+            rect m2 [expr {$spine_x($net) - 0.3}] [expr {$y - $tw / 2}] [expr {($NC - 1) * $px + $px / 2}] [expr {$y + $tw / 2}]
+        } elseif {$spine_x($net) < 0} {
             set x2 [expr {[tcl::mathfunc::max {*}$xs($r,$net)] + 0.3}]
             rect m2 [expr {$spine_x($net) - 0.3}] [expr {$y - $tw / 2}] $x2 [expr {$y + $tw / 2}]
         } else {
@@ -476,7 +540,23 @@ proc via2s {x y} {
 
 # draw a block: devices {name model nets w l} in rows of at most row_w um, nfets, pfets and
 # MIM units in rows of their own; the nets in ports are labelled as ports, in that order
-proc draw_block {cell devices ports row_w rings} {
+# one side of a channel's tracks: the other nets, vss, the quiet nets (quiet_first: the reverse)
+proc channel_side {nets quiet quiet_first} {
+    set q {}
+    set o {}
+    set v {}
+    foreach n $nets {
+        if {[lsearch -exact $quiet $n] >= 0} { lappend q $n } elseif {$n eq "vss"} { set v $n } else { lappend o $n }
+    }
+    set q [quiet_order $q]
+    if {$quiet_first} { return [concat $q $v $o] }
+    return [concat $o $v $q]
+}
+
+# quiet: the nets whose charge goes straight into an integrator (track_order's first group); in
+# the channels they keep to the middle and their spines lie together, in mirror order, between
+# two vss shield spines
+proc draw_block {cell devices ports row_w rings {quiet {}}} {
     global px mos_cells arr_bb arr_terms arr_ports
     # rows of {device subcell bbox gap}, each group of devices (the first part of their
     # instance path: an OTA) in rows of its own
@@ -558,8 +638,9 @@ proc draw_block {cell devices ports row_w rings} {
     set margin 0.8
     set y 0.0
     for {set i 0} {$i <= $nrows} {incr i} {
-        set down($i) [lsort -unique $down($i)]
-        set up($i) [lsort -unique $up($i)]
+        # the quiet nets of both lists meet in the channel's middle, vss between them and the rest
+        set down($i) [channel_side [lsort -unique $down($i)] $quiet 0]
+        set up($i) [channel_side [lsort -unique $up($i)] $quiet 1]
         set k 0
         foreach n $down($i) { set ty($i,d,$n) [expr {$y - $margin - $k * $tp}]; incr k }
         foreach n $up($i) { set ty($i,u,$n) [expr {$y - $margin - $k * $tp}]; incr k }
@@ -661,19 +742,33 @@ proc draw_block {cell devices ports row_w rings} {
         box [g -1.0]um [g [expr {$rbot($last) - 1.0}]]um [g [expr {$wmax + 0.9}]]um [g [expr {$rtop($first) + 1.0}]]um
         sky130::subconn_guard_draw
     }
-    # spines left of the block, one a net, ports first in their order; tracks run to them
+    # spines left of the block, one a net, ports first in their order; tracks run to them.  The
+    # quiet nets' spines come last, in mirror order, between two vss shield spines: the spines
+    # run the block's whole height, and a driven neighbour's would couple onto them
     set nets $ports
     foreach key [lsort [array names xmax]] {
         set n [join [lrange [split $key ,] 2 end] ,]
         if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
     }
-    set k 0
+    set order {}
+    set q {}
     foreach n $nets {
-        set spx($n) [expr {-2.0 - $k * 1.2}]
-        set slo($n) 1e9
-        set shi($n) -1e9
+        if {[lsearch -exact $quiet $n] >= 0} { lappend q $n } else { lappend order $n }
+    }
+    if {$q ne {}} { set order [concat $order =shield [quiet_order $q] =shield] }
+    set k 0
+    set shields {}
+    foreach n $order {
+        if {$n eq "=shield"} {
+            lappend shields [expr {-2.0 - $k * 1.2}]
+        } else {
+            set spx($n) [expr {-2.0 - $k * 1.2}]
+            set slo($n) 1e9
+            set shi($n) -1e9
+        }
         incr k
     }
+    set ylo 1e9
     foreach key [array names xmax] {
         lassign [split $key ,] ch dir
         set n [join [lrange [split $key ,] 2 end] ,]
@@ -682,6 +777,20 @@ proc draw_block {cell devices ports row_w rings} {
         via via3 $spx($n) $yt
         set slo($n) [expr {min($slo($n), $yt)}]
         set shi($n) [expr {max($shi($n), $yt)}]
+        set ylo [expr {min($ylo, $yt)}]
+    }
+    if {$shields ne {}} {
+        if {[lsearch -exact $nets vss] < 0} { error "$cell: shield spines need a vss spine" }
+        # the shields and the vss spine meet on a metal-3 strap over every other spine's top
+        set ystrap -1e9
+        foreach n $nets { set ystrap [expr {max($ystrap, $shi($n) + 3.0)}] }
+        set xs [concat $shields [list $spx(vss)]]
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ystrap - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ystrap + 0.2}]
+        foreach x $xs {
+            via via3 $x $ystrap
+            rect m4 [expr {$x - 0.3}] [expr {$ylo - 1.0}] [expr {$x + 0.3}] [expr {$ystrap + 0.3}]
+        }
     }
     set idx 1
     foreach n $nets {
@@ -713,6 +822,7 @@ foreach f {build/xschem/tg.spice build/xschem/tgv.spice netlist/branches.spice n
 set core_devices [flatten $subs hiq_core "" {} {} {hiq_caps}]
 set inst [lsearch -index 1 -inline $core_devices hiq_caps]
 if {[llength [lindex $inst 2]] != [llength $arr_ports]} { error "hiq_caps has [llength $arr_ports] ports, the core wires [llength [lindex $inst 2]]" }
-draw_block hiq_core $core_devices [lindex [dict get $subs hiq_core] 0] [expr {[lindex $arr_bb 2] - [lindex $arr_bb 0]}] {xota2 xota3}
+draw_block hiq_core $core_devices [lindex [dict get $subs hiq_core] 0] [expr {[lindex $arr_bb 2] - [lindex $arr_bb 0]}] {xota2 xota3} \
+    {vg2p vg2n vg3p vg3n h1_tp h1_tn h5_tp h5_tn h6_tp h6_tn h2_tp h2_tn h7_tp h7_tn h3_bp h3_bn}
 
 quit -noprompt

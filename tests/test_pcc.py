@@ -2,7 +2,7 @@ import pytest
 
 from benches import pcc
 from benches.spectrum import MeasurementError
-from netlist.nopcc import strip
+from netlist.nopcc import FAR_PLATE_NETS, strip, strip_cells
 
 
 def test_copy_drops_only_the_pcc_branches():
@@ -24,10 +24,65 @@ def test_every_section_has_pcc_lines():
         assert count > 0, name
         text = (pcc.ROOT / "netlist" / name).read_text()
         assert len(strip(text).splitlines()) == len(text.splitlines()) - 3 * count
-    # the drawn core's wrapper holds each of its pcc capacitors' estimated plate loads, one a half
-    count = sum(1 for entry in units["pcc"] if section[entry["node"]] == "hiq_core.spice")
-    text = (pcc.ROOT / "netlist" / "hiq.spice").read_text()
-    assert len(strip(text).splitlines()) == len(text.splitlines()) - 2 * count
+
+
+EXTRACTED = """* hiq_core, extracted by Magic
+.subckt hiq_core vdd vss o1p o2p pcc2_fp pcc2_fn p1 vcm
+X0 vss vss sky130_fd_pr__cap_mim_m3_1 l=7 w=7
+X1 o2p pcc2_fp sky130_fd_pr__cap_mim_m3_1 l=7 w=7
+X2 pcc2_fp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.35
+X3 o2n PCC2_FN sky130_fd_pr__cap_mim_m3_1 l=7 w=7
+X4 o2p o1p sky130_fd_pr__cap_mim_m3_1 l=7 w=7
+C0 pcc2_fp vss 1.5f
+C1 o2p vss 2.0f
+.ends
+.subckt ota vdd vss inp inn outp outn
+X0 outp inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+"""
+
+
+def test_extracted_copy_drops_every_device_on_the_far_plate_nets():
+    """A known extracted core: the three kit devices and the one capacitor on
+    a far-plate net go, either case; the rest stays in order."""
+    kept = strip_cells(EXTRACTED).splitlines()
+    assert [line.split()[0] for line in kept if line[:1] in "XC"] == ["X0", "X4", "C1", "X0"]
+    assert kept[1].startswith(".subckt hiq_core") and "pcc2_fp" in kept[1]
+
+
+def test_schematic_core_in_the_cells_drops_its_pcc_instances():
+    core = (pcc.ROOT / "netlist" / "hiq_core.spice").read_text()
+    kept = strip_cells(core)
+    assert "xcaps " in kept and "cu_pcc" not in kept and "br_p" not in kept
+    # continuation lines joined, every other instance kept
+    assert not any(line.startswith("+") for line in kept.splitlines())
+    assert kept.count("\nx") == core.count("\nx") - 3
+
+
+def test_cells_without_the_core_come_back_unchanged_and_a_core_without_pcc_fails():
+    other = ".subckt ota a b\nX0 a b pcc2_fp vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+    assert strip_cells(other) == other
+    with pytest.raises(ValueError):
+        strip_cells(".subckt hiq_core a b\nX0 a b sky130_fd_pr__cap_mim_m3_1 l=7 w=7\n.ends\n")
+
+
+def test_far_plate_nets_are_the_cores_pcc_ports():
+    """The nets the strip removes are those the drawn core's PCC instances use."""
+    core = (pcc.ROOT / "netlist" / "hiq_core.spice").read_text()
+    pcc_lines = [line.split() for line in core.splitlines() if line.lower().startswith("xpcc")]
+    nets = {w for words in pcc_lines for w in words[1:] if w.startswith("pcc")}
+    assert nets == set(FAR_PLATE_NETS)
+
+
+def test_composed_deck_leaves_out_a_section_the_cells_supply(tmp_path):
+    deck = pcc.compose(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice", tmp_path / "copy",
+                       supplied={"hiq_core", "ota"})
+    assert "hiq_core.spice" not in deck
+    assert f".include {tmp_path / 'copy' / 'sec1.spice'}" in deck
+    assert f".include {pcc.ROOT / 'netlist' / 'hiq.spice'}" in deck
+    # without it, the section comes from the copy's folder
+    deck = pcc.compose(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice", tmp_path / "copy")
+    assert f".include {tmp_path / 'copy' / 'hiq_core.spice'}" in deck
 
 
 def test_composed_deck_swaps_models_cells_and_sections(tmp_path):

@@ -68,9 +68,10 @@ Two commands set up a fresh machine and run the project:
 
 | command | what it does |
 |---|---|
-| `make typical` | installs the Python packages, builds every netlist from source and runs the whole filter at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 45 minutes, set by the hd3 bench, which took 44 minutes at tt in the signoff run on 5d129e0 with the cores shared), printing one table of figures against the specification's rows |
+| `make typical` | installs the Python packages, builds every netlist from source, draws the high-Q biquad's core and extracts it (`signoff extract`), and runs the whole filter, with that core extracted, at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 45 minutes, set by the hd3 bench, which took 44 minutes at tt in the signoff run on 5d129e0 with the cores shared), printing one table of figures against the specification's rows |
 | `make check` | installs the Python packages, builds every netlist and runs the tests (pytest) |
-| `make layout` | draws the high-Q biquad's core in Magic into `build/layout/` (a few seconds), which `signoff run signoff/hiq_core.toml` judges |
+| `make layout` | draws the high-Q biquad's core in Magic into `build/layout/` (a few seconds), which `signoff run signoff/hiq_core.toml` judges and every whole-filter bench simulates extracted |
+| `make layoutpng` | writes the layout's views doc/hiq_core.png and doc/hiq_caps.png (layout/png.py, in a Python with the klayout module) |
 
 `.ci/run` runs `make check` and `make layout` and then `signoff run` on each configuration in
 `signoff/`, printing each one's wall time (on commit 5d129e0: 4273 s for blellipticfilter and 823 s
@@ -120,7 +121,7 @@ and int5 holds in phase 2, when the ADC samples it.
 | clkgen | xschem/clkgen.sch | early and late phases with complements, static when clk_en is low |
 | bias | xschem/bias.sch | beta multiplier with a switched-capacitor resistor of MIM units and start-up; a reference branch of five W 1 / L 8 pfet units (0.2025 uA each at tt) and one output an OTA, each a count of the same units from design/currents.json (int1 28, 5.67 uA at tt; int2 to int5 16, 3.24 uA); its start-up senses the core current, so the cell starts again after a collapse with en high (the clocks stopped) |
 | seq | rtl/seq.sv | wake-up sequencer, synthesised by Yosys to sky130_fd_sc_hd and written as SPICE |
-| sec1, hiq, loq | netlist/*.spice | sections of switches, unit capacitors and one ota per integrator; hiq is its drawn core hiq_core (netlist/hiq_core.spice) with the core's estimated wiring and plate loads |
+| sec1, hiq, loq | netlist/*.spice | sections of switches, unit capacitors and one ota per integrator; hiq is its drawn core hiq_core (netlist/hiq_core.spice), which every whole-filter bench simulates extracted; sec1 and loq carry estimated plate loads on each capacitor |
 | hiq_core, hiq_caps | netlist/hiq_core.spice, layout/hiq_core.tcl | the high-Q biquad's core (both OTAs, reset, branch and PCC switches, the capacitor array hiq_caps), drawn by a Magic script |
 | blellipticfilter | netlist/blellipticfilter.spice | top cell |
 
@@ -138,14 +139,21 @@ generators (cap_mim_m3_1 7 x 7 um units, MOS with nf = 1 each in a tap ring of i
 
 - hiq_caps: all 890 units of the biquad's nine capacitors in 30 x 30 places and a ring of
   dummies (32 x 32 units, 134 dummies on vss). Each capacitor fills the upper half in reading
-  order; a place holds the p or the n half by the parity of row plus column, and its point mirror
-  holds the other half, so both halves of every capacitor sit about the array's centre. Every unit
-  has the same two stubs to a metal-2 track under its row; metal-3 spines at the sides (p half
-  left, n half right) join the tracks.
+  order; a place holds the p or the n half by the parity of its row, and its point mirror holds
+  the other half, so both halves of every capacitor sit about the array's centre, interdigitated
+  row by row. Every unit has the same two stubs to a metal-2 track under its row; each channel
+  ends in a vss track that shields the next row (of the other half); metal-3 spines at the sides
+  (p half left, n half right) join the tracks.
 - hiq_core: each OTA's devices in rows of their own inside a p-tap guard ring, the switches in
   shared rows, the MIM units of the OTAs' common-mode feedback in a row, and the array under them.
   Every terminal leaves on a metal-2 stub to a metal-3 track in the channel beside its row, and each
   track runs to its net's metal-4 spine on the left, which carries the port label.
+- The nets whose charge goes straight into an integrator (the virtual grounds, the branches' top
+  plates and h3's held bottom plates) keep to the middle of every channel, apart from the driven
+  nets, and their spines lie together between two vss shield spines. In a first layout, couplings
+  from driven nets onto them (1.47 pF in all) took up to 13% from a branch and put the whole
+  filter's flatness at 0.527 dB at ss_cold (doc/failures.md, The whole filter on the first
+  extracted core); now 0.41 pF is left and each capacitor extracts as its units plus 5.2 to 5.7%.
 
 `signoff/hiq_core.toml` (kind analog) judges hiq_caps, ota and hiq_core. In its run by `.ci/run`
 on a clean clone of commit 5d129e0 (verdict SIGNOFF PASS, 823 s) every one has zero DRC errors in

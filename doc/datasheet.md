@@ -11,6 +11,18 @@ high-Q biquad's core is drawn since, but the whole filter's configuration does n
 extracted) or from the project's Python model, as marked. The OTAs take 5.67 uA (int1, 28
 bias units) and 3.24 uA (int2 to int5, 16 units) at tt.
 
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V; vss is the substrate |
+| inp, inn | analog in | differential input, common mode at vcm, 1 Vpp differential full scale; switched capacitors (see Input) |
+| outp, outn | analog out | differential output, valid while clk2 is high (int5 holds); drives the ADC's sampling capacitor |
+| vcm | analog in | 0.9 V common-mode reference from outside the macro; the benches drive it through 500 ohm |
+| clk1, clk2 | digital in | two-phase non-overlapping clocks at 600 kHz, at least 20 ns apart; clkgen derives the early and late phases of every switch |
+| en | digital in | enable, asynchronous, active high; low is power-down |
+| ready | digital out | high once the sequenced wake-up has ended and the output is valid |
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
@@ -49,6 +61,19 @@ The in-band noise is an estimate from .noise: ngspice has no periodic noise anal
 devices are silent in transient, so the model adds the kT/C noise of every switched capacitor to
 the amplifiers' input noise from .noise of the OTA, each folded by its transfer to the output.
 
+## Input
+
+Each input pin connects in phase 1 (clk1) to the bottom plates of int1's two input branches and
+to the far plate of int1's PCC capacitor of the other half: 9 + 11 + 22 units of 102.2 fF, 4.29 pF
+a side, charged from its previous level (vcm for the branches, the other pin's level for the PCC
+plate), and to nothing in phase 2 (values from design/units.json; netlist/sec1.spice). The
+driving stage therefore sees a switched capacitor of 4.29 pF a side at 600 kHz, an average load of
+about 390 kohm a side to vcm, with the whole charge asked at the start of phase 1. Its output must
+settle that step within phase 1 (813 ns, half the period less the non-overlap): a linear source resistance
+below about 20 kohm a side settles it to 0.01% (9.2 time constants); a driver that slews or
+settles non-linearly adds its own distortion to the filter's. The tone benches drive each pin from
+an ideal sine source through 1 kohm.
+
 ## Layout of the high-Q biquad's core
 
 The high-Q biquad's core, hiq_core (both OTAs, their reset switches, every branch and PCC switch
@@ -73,6 +98,7 @@ schematic core; the two halves differ because the wiring of the switches and amp
 mirrored (only the array is). Between its own plates each capacitor gets about 5% more (0.80 pF
 on int2's 14.9 pF), nearly the same share for every capacitor, so the ratios hold.
 
+## Power-down and wake-up
 
 Hold en low while vdd ramps and for at least two clk1 periods after the clocks start. en is
 asynchronous and passes through a two-flop synchroniser; the sequencer then enables the bias and
