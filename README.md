@@ -68,9 +68,9 @@ Two commands set up a fresh machine and run the project:
 
 | command | what it does |
 |---|---|
-| `make typical` | installs the Python packages, builds every netlist from source, draws the high-Q biquad's core and extracts it (`signoff extract`), and runs the whole filter, with that core extracted, at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 45 minutes, set by the hd3 bench, which took 44 minutes at tt in the signoff run on 5d129e0 with the cores shared), printing one table of figures against the specification's rows |
+| `make typical` | installs the Python packages, builds every netlist from source and runs the whole filter at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 45 minutes, set by the hd3 bench, which took 44 minutes at tt in the signoff run on 5d129e0 with the cores shared), printing one table of figures against the specification's rows |
 | `make check` | installs the Python packages, builds every netlist and runs the tests (pytest) |
-| `make layout` | draws the high-Q biquad's core in Magic into `build/layout/` (a few seconds), which `signoff run signoff/hiq_core.toml` judges and every whole-filter bench simulates extracted |
+| `make layout` | draws the high-Q biquad's core in Magic into `build/layout/` (a few seconds), which `signoff run signoff/hiq_core.toml` judges |
 | `make layoutpng` | writes the layout's views doc/hiq_core.png and doc/hiq_caps.png (layout/png.py, in a Python with the klayout module) |
 
 `.ci/run` runs `make check` and `make layout` and then `signoff run` on each configuration in
@@ -121,7 +121,7 @@ and int5 holds in phase 2, when the ADC samples it.
 | clkgen | xschem/clkgen.sch | early and late phases with complements, static when clk_en is low |
 | bias | xschem/bias.sch | beta multiplier with a switched-capacitor resistor of MIM units and start-up; a reference branch of five W 1 / L 8 pfet units (0.2025 uA each at tt) and one output an OTA, each a count of the same units from design/currents.json (int1 28, 5.67 uA at tt; int2 to int5 16, 3.24 uA); its start-up senses the core current, so the cell starts again after a collapse with en high (the clocks stopped) |
 | seq | rtl/seq.sv | wake-up sequencer, synthesised by Yosys to sky130_fd_sc_hd and written as SPICE |
-| sec1, hiq, loq | netlist/*.spice | sections of switches, unit capacitors and one ota per integrator; hiq is its drawn core hiq_core (netlist/hiq_core.spice), which every whole-filter bench simulates extracted; sec1 and loq carry estimated plate loads on each capacitor |
+| sec1, hiq, loq | netlist/*.spice | sections of switches, unit capacitors and one ota per integrator; hiq is its drawn core hiq_core (netlist/hiq_core.spice) with the core's estimated wiring and plate loads |
 | hiq_core, hiq_caps | netlist/hiq_core.spice, layout/hiq_core.tcl | the high-Q biquad's core (both OTAs, reset, branch and PCC switches, the capacitor array hiq_caps), drawn by a Magic script |
 | blellipticfilter | netlist/blellipticfilter.spice | top cell |
 

@@ -590,3 +590,41 @@ ends phase 2 above the int3 sample that C_P would carry) and leaves 98% of int1'
 The product keeps the search's counts (22, 56, 16), which the signoff run measured; the closed
 forms differ from them by 61, 9 and 21 units in the far-plate form, and the charge gate stays
 missed at int1 and int4 (signoff/pending, design_pcc_charge_gate).
+
+## The whole filter on the extracted core
+
+Every whole-filter bench was run with the drawn core extracted (capacitance only) in place of
+its schematic: signoff/blellipticfilter.toml given a `[[cell]]` hiq_core with `layout =
+"build/layout/hiq_core.gds"` and `parasitics = "c"`, one bench and corner a `signoff sim` run
+(reltol 1e-3, the hd3 and pcc benches with the sequencer as XSPICE logic), on three versions of
+layout/hiq_core.tcl; the pcc bench's copy without PCC drops the extracted core's PCC devices
+(netlist/nopcc.py, strip_cells). The schematic's figures are CI's signoff run on 5d129e0.
+
+| figure | schematic | first layout | channels in mirror order | product layout |
+|---|---|---|---|---|
+| flatness, tt (dB) | 0.133 | | 0.552 | 0.180 (plain ngspice) |
+| flatness, ss_cold (dB) | 0.253 | 0.527 | 0.690 | 0.331 |
+| HD3, tt (dBc) | -77.47 | -68.31 | | -71.95 |
+| HD3, ss_cold (dBc) | -72.94 | -62.38 | | -66.21 |
+| HD3, ss_hot (dBc) | -81.25 | -72.36 | | -75.97 |
+| HD3, ff_hot (dBc) | -84.13 | -72.85 | | -77.34 |
+| PCC gain, tt (dB) | 8.20 | 6.97 (-68.31 against -61.33) | | 6.60 (-71.95 against -65.35) |
+| rejection at 72 kHz, tt (dB) | 56.80 | | 58.00 | 59.66 |
+| attenuation at 80 kHz, tt (dB) | 63.29 | | | 61.25 |
+
+The first layout's couplings onto the integrators' nets and their fix are in doc/failures.md (The
+whole filter on the first extracted core), with the four gain runs at tt on edited copies of its
+extraction that separated them. On the product layout every capacitor extracts as its units plus
+5.2 to 5.7%, int2's virtual grounds carry 360 and 354 fF to vss and int3's 248 and 234 fF, and
+0.41 pF couples onto the integrators' nets from driven nets (from 1.47 pF).
+
+Every row holds on the extracted core, but HD3 stands 5.5 to 6.8 dB above the schematic's at
+every corner, and the model's agreement goal (at most 3 dB at tt) would read 6.14 dB against the
+model's -78.09 dBc: the model, like the schematic, carries estimated plate and wiring loads (4%
+and 1% of each capacitor, 40 fF on each virtual ground, 0.35 pF on each output), and the
+extraction adds more (each capacitor's 5.4% between its own plates, and about twice the
+estimated wiring on the virtual grounds). The configuration keeps the schematic core until the
+model takes the extracted core's loads; signoff/pending lists it (hiq_core_layout). Not run on
+the extracted core: the gain bench at ss_hot, ff_hot and in the mismatch samples, and the wake and
+pd benches (the wake bench at tt ran on the first layout: 42.93 us to ready, in 1.14 times the schematic's run time).
+
