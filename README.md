@@ -18,9 +18,12 @@ macro has a power-down pin and a sequenced wake-up that ends in `ready`.
 ## Results
 
 Every figure below is the product's own, from the `signoff run` of `.ci/run` on a clean clone of
-commit 5d129e0 (8 cores, verdict SIGNOFF PASS, 4273 s), on the schematic: no figure comes from an
-extracted layout (the high-Q biquad's core is drawn since, see Layout, but the whole filter's
-configuration does not yet simulate it extracted). The circuit is PCC in its far-plate form, branch
+commit 7c98484 (8 cores, verdict SIGNOFF PASS, 3330 s; the same figures as the run on 5d129e0), on
+the schematic: no figure of the whole filter comes from an extracted layout. The high-Q biquad's
+core is drawn and judged alone (see Layout); the whole filter has run on it extracted, where every
+row holds but HD3 stands 5.5 to 6.8 dB higher and the model's agreement goal would be missed, so
+the configuration keeps the schematic core for now (doc/studies.md, The whole filter on the
+extracted core; signoff/pending, hiq_core_layout). The circuit is PCC in its far-plate form, branch
 switches sized per branch, int1 at 28 bias units and int2 to int5 at 16, reltol 1e-3 for every
 bench, the hd3 and pcc benches with the sequencer as XSPICE logic. Each row is the worst over the corners it is judged at; the corners are tt (1.8 V,
 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
@@ -68,14 +71,14 @@ Two commands set up a fresh machine and run the project:
 
 | command | what it does |
 |---|---|
-| `make typical` | installs the Python packages, builds every netlist from source and runs the whole filter at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 45 minutes, set by the hd3 bench, which took 44 minutes at tt in the signoff run on 5d129e0 with the cores shared), printing one table of figures against the specification's rows |
+| `make typical` | installs the Python packages, builds every netlist from source and runs the whole filter at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 45 minutes, set by the hd3 bench, which took 36 minutes at tt in the signoff run on 7c98484 with the cores shared), printing one table of figures against the specification's rows |
 | `make check` | installs the Python packages, builds every netlist and runs the tests (pytest) |
 | `make layout` | draws the high-Q biquad's core in Magic into `build/layout/` (a few seconds), which `signoff run signoff/hiq_core.toml` judges |
 | `make layoutpng` | writes the layout's views doc/hiq_core.png and doc/hiq_caps.png (layout/png.py, in a Python with the klayout module) |
 
 `.ci/run` runs `make check` and `make layout` and then `signoff run` on each configuration in
-`signoff/`, printing each one's wall time (on commit 5d129e0: 4273 s for blellipticfilter and 823 s
-for hiq_core, 86 minutes for the whole of `.ci/run`).
+`signoff/`, printing each one's wall time (on commit 7c98484: 3330 s for blellipticfilter and 523 s
+for hiq_core, 66 minutes for the whole of `.ci/run`).
 
 The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice,
 xschem, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict,
@@ -156,15 +159,17 @@ generators (cap_mim_m3_1 7 x 7 um units, MOS with nf = 1 each in a tap ring of i
   extracted core); now 0.41 pF is left and each capacitor extracts as its units plus 5.2 to 5.7%.
 
 `signoff/hiq_core.toml` (kind analog) judges hiq_caps, ota and hiq_core. In its run by `.ci/run`
-on a clean clone of commit 5d129e0 (verdict SIGNOFF PASS, 823 s) every one has zero DRC errors in
+on a clean clone of commit 7c98484 (verdict SIGNOFF PASS, 523 s) every one has zero DRC errors in
 the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS (Magic
-extraction, Netgen): hiq_core is 513,900 um2 (hiq_caps 243,283 um2; ota alone 23,739 um2), with
-21.5 pF of extracted wiring capacitance (hiq_caps 14.6 pF, ota alone 1.39 pF). Its one row, on the extracted core
-alone (hiqcore bench: sec1 into hiq_core, 10 kHz, 1 Vpp), holds int3's gain within 0.029 to
-0.037 dB of the design's network over tt, ss_cold, ss_hot and ff_hot (limit 0.5 dB). Its planted
-layout fault (tests/faults/mirror_same_half.patch, the array's mirror given the same half) is
-caught by LVS. The figures of the whole filter above are still the schematic's: the whole
-filter's configuration does not yet take the extracted core.
+extraction, Netgen): hiq_core is 456,899 um2 (hiq_caps 197,107 um2; ota alone 23,739 um2), with
+19.1 pF of extracted wiring capacitance (hiq_caps 12.6 pF, ota alone 1.39 pF). Its one row, on the
+extracted core alone (hiqcore bench: sec1 into hiq_core, 10 kHz, 1 Vpp), holds int3's gain within
+-0.0028 to -0.0095 dB of the design's network over tt, ss_cold, ss_hot and ff_hot (limit 0.5 dB).
+Its planted layout fault (tests/faults/mirror_same_half.patch, the array's mirror given the same
+half) is caught by LVS. The figures of the whole filter above are the schematic's; on the
+extracted core (runs of `signoff sim`, doc/studies.md, The whole filter on the extracted core) HD3
+is -71.95, -66.21, -75.97 and -77.34 dBc at tt, ss_cold, ss_hot and ff_hot, the PCC gain 6.60 dB,
+flatness 0.331 dB at ss_cold and rejection at 72 kHz 59.66 dB.
 
 ![hiq_core](doc/hiq_core.png)
 

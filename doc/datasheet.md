@@ -5,11 +5,13 @@ for the baseband of a low-power receiver, between the mixer and the ADC. It runs
 SKY130, is clocked at 600 kHz and passes 36 kHz. Passive charge compensation (PCC) is placed at the
 first integrator of each section. The filter has no trim, so every figure is untrimmed.
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 5d129e0
-(verdict SIGNOFF PASS), on the transistor schematic (no figure is from an extracted layout: the
-high-Q biquad's core is drawn since, but the whole filter's configuration does not yet simulate it
-extracted) or from the project's Python model, as marked. The OTAs take 5.67 uA (int1, 28
-bias units) and 3.24 uA (int2 to int5, 16 units) at tt.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7c98484
+(verdict SIGNOFF PASS), on the transistor schematic, or from the project's Python model, as
+marked. The high-Q biquad's core is drawn and judged alone (Layout, below); the whole filter's
+figures on that core extracted, from runs of `signoff sim`, are in doc/studies.md (The whole
+filter on the extracted core): every row holds there, with HD3 -71.95, -66.21, -75.97 and -77.34
+dBc at tt, ss_cold, ss_hot and ff_hot. The OTAs take 5.67 uA (int1, 28 bias units) and 3.24 uA
+(int2 to int5, 16 units) at tt.
 
 ## Ports
 
@@ -79,24 +81,45 @@ an ideal sine source through 1 kohm.
 The high-Q biquad's core, hiq_core (both OTAs, their reset switches, every branch and PCC switch
 and the common-centroid array of its 890 unit capacitors with 134 dummies), is drawn by
 `layout/hiq_core.tcl` (`make layout`) and judged alone by `signoff/hiq_core.toml`. From its run by
-`.ci/run` on a clean clone of commit 5d129e0 (verdict SIGNOFF PASS):
+`.ci/run` on a clean clone of commit 7c98484 (verdict SIGNOFF PASS):
 
 | parameter | condition | value | limit | source |
 |---|---|---|---|---|
 | DRC errors, kit's KLayout deck and Magic's full rules | hiq_caps, ota, hiq_core | 0 | 0 | layout |
 | LVS, Magic extraction against the netlist | hiq_caps, ota, hiq_core | match | match | layout |
-| area | hiq_core (hiq_caps; ota alone) | 513,900 um2 (243,283; 23,739) | | layout |
-| extracted wiring capacitance | hiq_core (hiq_caps; ota alone) | 21.5 pF (14.6; 1.39) | | extracted layout |
-| int3's gain at 10 kHz minus the design's | tt, ss_cold, ss_hot, ff_hot | 0.034, 0.037, 0.029, 0.037 dB | -0.5 to 0.5 dB | extracted layout |
+| area | hiq_core (hiq_caps; ota alone) | 456,899 um2 (197,107; 23,739) | | layout |
+| extracted wiring capacitance | hiq_core (hiq_caps; ota alone) | 19.1 pF (12.6; 1.39) | | extracted layout |
+| int3's gain at 10 kHz minus the design's | tt, ss_cold, ss_hot, ff_hot | -0.0072, -0.0028, -0.0065, -0.0095 dB | -0.5 to 0.5 dB | extracted layout |
 
 The gain row drives sec1 (schematic, with the extracted OTA) into the extracted core with 1 Vpp
 differential at 10 kHz and reads int3's output once a period while it holds (hiqcore bench); the
-design's figure, -3.48 dB, is int3's response in the design's network with the unit counts. The
-extraction (capacitance only) puts 0.24 and 0.46 pF to vss on int2's two virtual grounds and 0.23
-and 0.37 pF on int3's, 1.3 to 2.7 times the estimated loads that netlist/hiq.spice adds to the
-schematic core; the two halves differ because the wiring of the switches and amplifiers is not
-mirrored (only the array is). Between its own plates each capacitor gets about 5% more (0.80 pF
-on int2's 14.9 pF), nearly the same share for every capacitor, so the ratios hold.
+design's figure, -3.48 dB, is int3's response in the design's network with the unit counts. In
+the extraction (capacitance only, `signoff extract`), each capacitor is its units plus 5.2 to 5.7%
+between its own plates, so the ratios hold; int2's virtual grounds carry 360 and 354 fF to vss and
+int3's 248 and 234 fF, the two halves alike; 0.41 pF in all couples onto the integrators' nets
+from driven nets. The layout keeps those nets apart (doc/failures.md, The whole filter on the
+first extracted core).
+
+![hiq_core layout](hiq_core.png)
+
+## Plots
+
+![response](response.png)
+
+The response of the design's network with the unit counts against the elliptic prototype
+(design/plot.py, model).
+
+![HD3 spectrum](hd3_spectrum.png)
+
+The hd3 bench's output at tt, read once a period as the ADC samples it, 120 reads over 200 us
+(schematic, signoff run of .ci/run on 7c98484; doc/spectrum_plot.py): HD3 -77.47 dBc, HD5 -116.1
+dBc.
+
+![output noise density](noise.png)
+
+The output noise density of the model's estimate at ss_hot, from `signoff sim` of the model bench
+(doc/noise_plot.py): 160.9 uVrms over 0.1 to 36 kHz, an estimate from .noise with sampling and
+folding estimated, since ngspice has no periodic noise analysis.
 
 ## Power-down and wake-up
 

@@ -628,3 +628,10 @@ model takes the extracted core's loads; signoff/pending lists it (hiq_core_layou
 the extracted core: the gain bench at ss_hot, ff_hot and in the mismatch samples, and the wake and
 pd benches (the wake bench at tt ran on the first layout: 42.93 us to ready, in 1.14 times the schematic's run time).
 
+The model's parameters come from block benches of the schematic OTA. With the OTA drawn by
+layout/hiq_core.tcl and extracted in those benches (a `[[cell]]` ota with its layout, `signoff
+sim` of the model bench at tt on a copy of the configuration), the model's HD3 moved from -78.09
+to -78.04 dBc (gm 71.7 uS and slew 6.41 uA for int2's OTA): the extracted OTA is not what moves
+the transistors' HD3 by 5.5 dB, and the model does not yet carry the mechanism that does. Not yet
+run: the hd3 bench on the edited copies of the extraction that separated the flatness shift.
+
