@@ -632,6 +632,19 @@ The model's parameters come from block benches of the schematic OTA. With the OT
 layout/hiq_core.tcl and extracted in those benches (a `[[cell]]` ota with its layout, `signoff
 sim` of the model bench at tt on a copy of the configuration), the model's HD3 moved from -78.09
 to -78.04 dBc (gm 71.7 uS and slew 6.41 uA for int2's OTA): the extracted OTA is not what moves
-the transistors' HD3 by 5.5 dB, and the model does not yet carry the mechanism that does. Not yet
-run: the hd3 bench on the edited copies of the extraction that separated the flatness shift.
+the transistors' HD3 by 5.5 dB, and the model does not yet carry the mechanism that does.
 
+The hd3 bench at tt on edited copies of the product layout's extraction (plain ngspice, the deck
+of benches/typical.py at commit 0fbb555, which takes an extracted core; one process each):
+
+| extraction | HD3 (dBc) | idd (uA) |
+|---|---|---|
+| every capacitance kept | -71.95 | 272.2 |
+| only each capacitor's own couplings and those to ground | -75.13 | 271.5 |
+| no parasitic capacitance | -80.52 | 271.3 |
+
+The first row equals the signoff sim run's -71.95 dBc. The 0.41 pF that still couples driven
+nets onto the integrators' nets costs 3.2 dB, and each capacitor's own 5.2 to 5.7% with the loads
+to ground another 5.4 dB (the schematic, with its estimated loads, reads -77.47 dBc). A model that
+takes the extracted core would need both: the capacitors and loads of the extraction, and the
+couplings from driven nets as branches of their own.
