@@ -27,7 +27,7 @@ def dut_includes(sections, skip_cells=False, bias=None, supplied=()):
             lines.append(line)
         elif words[1].startswith("build/xschem/") and skip_cells:
             continue
-        elif Path(words[1]).name in SECTIONS and defines_any(ROOT / words[1], supplied):
+        elif supplied and Path(words[1]).name in SECTIONS and defines_any(ROOT / words[1], supplied):
             continue
         elif Path(words[1]).name in SECTIONS:
             lines.append(f".include {Path(sections) / Path(words[1]).name}")

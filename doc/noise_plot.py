@@ -18,8 +18,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.noise import BAND, band_power  # noqa: E402
+
 PNG = ROOT / "doc" / "noise.png"
-BAND = (100.0, 36e3)
 # contributors drawn beside the total, largest band power first
 SHOWN = 4
 # the total must be the sum of its columns to the CSV's six digits
@@ -85,9 +87,8 @@ def read(path):
 
 
 def band_rms(freqs, psd):
-    """V rms over the band, by the trapezoid rule as the model integrates."""
-    inside = (freqs >= BAND[0]) & (freqs <= BAND[1])
-    return float(np.sqrt(np.trapezoid(psd[inside], freqs[inside])))
+    """V rms over the band, as the model integrates it."""
+    return float(np.sqrt(band_power(freqs, psd)))
 
 
 def nv_rthz(psd):

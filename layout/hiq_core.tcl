@@ -169,36 +169,29 @@ proc half_lists {nets} {
     }
     return [list $ps $ns]
 }
-proc track_order {nets} {
+# the quiet nets: the top plates but the outputs (o2p, o2n: PCC's top plate), and h3's bottom plates
+proc is_quiet {n} {
     global top_nets
-    set quiet {}
-    set held {}
-    set driven {}
-    set v {}
-    foreach n $nets {
-        if {$n eq "vss"} {
-            set v $n
-        } elseif {[string match h3_b* $n]} {
-            lappend held $n
-        } elseif {[lsearch -exact $top_nets $n] >= 0 && ![string match o* $n]} {
-            lappend quiet $n
-        } else {
-            lappend driven $n
-        }
-    }
-    lassign [half_lists $quiet] qp qn
-    lassign [half_lists $driven] dp dn
-    # h3's n half's bottom plate beside vg3p, its p half's beside vg3n
-    return [concat $qp [lsort $held] [lreverse $qn] $v $dn [lreverse $dp]]
+    return [expr {[string match h3_b* $n] || ([lsearch -exact $top_nets $n] >= 0 && ![string match o* $n])}]
 }
-
-# the quiet nets of a list (track_order's first group) in its order
+# the quiet nets of a list in track_order's order; h3's n half's bottom plate beside vg3p, its p
+# half's beside vg3n
 proc quiet_order {nets} {
     set held {}
     set rest {}
     foreach n $nets { if {[string match h3_b* $n]} { lappend held $n } else { lappend rest $n } }
     lassign [half_lists $rest] qp qn
     return [concat $qp [lsort $held] [lreverse $qn]]
+}
+proc track_order {nets} {
+    set quiet {}
+    set driven {}
+    set v {}
+    foreach n $nets {
+        if {$n eq "vss"} { set v $n } elseif {[is_quiet $n]} { lappend quiet $n } else { lappend driven $n }
+    }
+    lassign [half_lists $driven] dp dn
+    return [concat [quiet_order $quiet] $v $dn [lreverse $dp]]
 }
 
 # tracks of each row's channel, and the channel height from the fullest row
@@ -538,8 +531,6 @@ proc via2s {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# draw a block: devices {name model nets w l} in rows of at most row_w um, nfets, pfets and
-# MIM units in rows of their own; the nets in ports are labelled as ports, in that order
 # one side of a channel's tracks: the other nets, vss, the quiet nets (quiet_first: the reverse)
 proc channel_side {nets quiet quiet_first} {
     set q {}
@@ -553,6 +544,8 @@ proc channel_side {nets quiet quiet_first} {
     return [concat $o $v $q]
 }
 
+# draw a block: devices {name model nets w l} in rows of at most row_w um, nfets, pfets and
+# MIM units in rows of their own; the nets in ports are labelled as ports, in that order.
 # quiet: the nets whose charge goes straight into an integrator (track_order's first group); in
 # the channels they keep to the middle and their spines lie together, in mirror order, between
 # two vss shield spines
@@ -822,7 +815,10 @@ foreach f {build/xschem/tg.spice build/xschem/tgv.spice netlist/branches.spice n
 set core_devices [flatten $subs hiq_core "" {} {} {hiq_caps}]
 set inst [lsearch -index 1 -inline $core_devices hiq_caps]
 if {[llength [lindex $inst 2]] != [llength $arr_ports]} { error "hiq_caps has [llength $arr_ports] ports, the core wires [llength [lindex $inst 2]]" }
+# the quiet nets are the array's, as track_order classifies them
+set core_quiet {}
+foreach n $arr_ports { if {[is_quiet $n]} { lappend core_quiet $n } }
 draw_block hiq_core $core_devices [lindex [dict get $subs hiq_core] 0] [expr {[lindex $arr_bb 2] - [lindex $arr_bb 0]}] {xota2 xota3} \
-    {vg2p vg2n vg3p vg3n h1_tp h1_tn h5_tp h5_tn h6_tp h6_tn h2_tp h2_tn h7_tp h7_tn h3_bp h3_bn}
+    $core_quiet
 
 quit -noprompt

@@ -33,7 +33,7 @@ def subckt_names(text):
 def is_far_plate_device(line):
     """A kit device or a capacitor with a node on a PCC far-plate net."""
     words = line.split()
-    if not words or words[0][0].lower() not in "xc" or words[0].startswith("."):
+    if not words or words[0][0].lower() not in "xc":
         return False
     if words[0][0].lower() == "x" and not any(w.startswith("sky130_fd_pr__") for w in words[1:]):
         return False
