@@ -47,7 +47,7 @@ check: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 # the whole filter at typical, the benches at once (one ngspice process each), one table of figures
-typical: setup netlists
+typical: setup netlists build/extracted/hiq_core.spice
 	$(PYTHON) benches/typical.py $(TYPICAL_BENCHES)
 
 # virtual-ground steps of the pcc integrators with and without pcc, outside sign-off
@@ -75,6 +75,14 @@ layout:
 # the layout's PNG views in doc/, from the drawn GDS, in a Python with the klayout module
 layoutpng: layout
 	$${PYTHON_EXE:-python3} layout/png.py
+
+build/layout/hiq_core.gds: layout/hiq_core.tcl design/units.json
+	$(MAKE) layout
+
+# the drawn core extracted (capacitance only) as signoff extracts it, for plain-ngspice runs
+build/extracted/hiq_core.spice: build/layout/hiq_core.gds netlist/hiq_core.spice netlist/capbanks.spice \
+		netlist/branches.spice $(XSCHEM_NETLISTS)
+	signoff extract signoff/hiq_core.toml hiq_core
 
 signoff: netlists
 	signoff run $(CONFIG)

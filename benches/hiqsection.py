@@ -2,7 +2,8 @@
 drives hiq as in the filter and loq's input branches load int3.  Prints the
 largest differential virtual-ground step within 100 ns of each phase's start
 and the largest residue at each phase's end, over the last two cycles of the
-10 kHz, 1 Vpp tone.  Outside sign-off:
+10 kHz, 1 Vpp tone.  The core is its schematic, without the wiring that its
+extracted netlist adds in the whole-filter benches.  Outside sign-off:
 
     python3 benches/hiqsection.py [WORK_FOLDER]
 """
@@ -20,7 +21,7 @@ from netlist.nopcc import strip  # noqa: E402
 
 PROBES = ("int1", "int2", "int3")
 STOP_US = 260
-SECTIONS = ("sec1.spice", "hiq.spice", "hiq_core.spice")
+SECTIONS = ("sec1.spice", "hiq_core.spice")
 
 
 def deck(sections, with_pcc):

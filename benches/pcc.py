@@ -3,11 +3,10 @@ branches, at the same bias, as two ngspice processes at once; prints the
 HD3 of both and the improvement (copy minus filter, in dB).
 
 Runs under signoff as a command bench: the models come from
-$SIGNOFF_HEADER, the listed cells from $SIGNOFF_NETLIST, the work folder is
-$SIGNOFF_DIR, and it starts in the project's root.  Where the configuration
-lists the drawn core hiq_core with its layout, the cells netlist holds it
-extracted: the deck then leaves out its schematic, and the copy drops its PCC
-devices (netlist/nopcc.py's strip_cells).
+$SIGNOFF_HEADER, the listed cells from $SIGNOFF_NETLIST (the drawn core
+hiq_core among them, extracted, whose PCC devices the copy drops by
+netlist/nopcc.py's strip_cells), the work folder is $SIGNOFF_DIR, and it
+starts in the project's root.
 """
 import os
 import subprocess

@@ -2,10 +2,14 @@
 current and the switches at this corner, reads the model's parameters
 from those runs, and prints the model's figures.
 
-Runs under signoff as a command bench with cell = ["ota", "tg", "tgv", "bias"]:
-every deck includes $SIGNOFF_HEADER (models, temperature, vdd) and
-$SIGNOFF_NETLIST (those cells), runs in $SIGNOFF_DIR, and the bench starts
-in the project's root.  After its figures it writes the noise estimate's
+Runs under signoff as a command bench with cell = ["ota", "tg", "tgv",
+"bias", "hiq_core"]: every deck includes $SIGNOFF_HEADER (models,
+temperature, vdd) and $SIGNOFF_NETLIST (those cells), runs in $SIGNOFF_DIR,
+and the bench starts in the project's root.  Where the cells netlist holds
+the drawn core hiq_core extracted, the model takes its capacitances in place
+of the estimated plate and wiring loads of the capacitors and integrators
+it holds (model/extraction.py); where it holds the schematic, or no
+hiq_core, the estimates stand and core_extracted prints 0.  After its figures it writes the noise estimate's
 densities, the integrands of noise_uvrms, to $SIGNOFF_DIR/noise_density.csv
 (doc/noise_plot.py draws them).
 """
@@ -22,6 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.spectrum import MeasurementError, harmonic_dbc, tone  # noqa: E402
 from model import decks, noise  # noqa: E402
+from model.extraction import ExtractionError, read_core  # noqa: E402
 from model.filter import Filter, read_units  # noqa: E402
 from model.filter import tone as input_tone  # noqa: E402
 from model.params import (INTEGRATORS, Ota, ParameterError, Parameters, check_ota, columns,  # noqa: E402
@@ -182,6 +187,16 @@ def write_densities(path, freqs, per_density, corner, temp_c):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def drawn_core(netlist):
+    """The drawn core's extraction from the cells netlist, or None where the
+    netlist holds its schematic or does not define it."""
+    text = Path(netlist).read_text()
+    if not any(line.split()[:2] == [".subckt", "hiq_core"] for line in text.splitlines()
+               if line.lower().startswith(".subckt")):
+        return None
+    return read_core(netlist)
+
+
 def environment():
     try:
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
@@ -201,17 +216,18 @@ def main():
                 raise ParameterError(f"no file at {path}")
         # an optional argument names another units file (a test case)
         units = read_units(*sys.argv[1:2])
+        core = drawn_core(netlist)
         p = measure(header, netlist, work, temp_c, pdk_root, units["unit"])
         start = time.time()
-        model = Filter(units, p)
+        model = Filter(units, p, core=core)
         hd3_pcc, fundamental, _ = hd3(model)
-        hd3_nopcc, _, _ = hd3(Filter(units, p, pcc=False))
+        hd3_nopcc, _, _ = hd3(Filter(units, p, pcc=False, core=core))
         freqs = noise.band_grid()
         per_density = noise.densities(model, freqs)
         total, per = noise.integrate(freqs, per_density)
         elapsed = time.time() - start
         taus = {ph: model.phases[ph].time_constants(2 * model.amps.gm_s) for ph in (1, 2)}
-    except (ParameterError, MeasurementError, ValueError, OSError) as err:
+    except (ParameterError, MeasurementError, ExtractionError, ValueError, OSError) as err:
         print(f"model/bench.py: {err}", file=sys.stderr)
         return 1
     otas = [p.ota[node] for node in INTEGRATORS]
@@ -233,6 +249,8 @@ def main():
         "r_tg_kohm": 1e-3 * p.r_tg_ohm,
         "r_tgv_kohm": 1e-3 * p.r_tgv_ohm,
         "model_seconds": elapsed,
+        "core_extracted": 0.0 if core is None else 1.0,
+        "core_wiring_pf": 0.0 if core is None else 1e12 * core.wiring_f,
     }
     for node in INTEGRATORS:
         ktc, ota = per[node]

@@ -21,6 +21,21 @@ its charge as a state, dq/dt = (e.v - q/C) / R, and takes it from its nets,
 dQ/dt = -e dq/dt.  The linear part (switches, gm about zero) is stepped
 exactly by its matrix exponential, the OTA's departure from gm vid at the
 step's midpoint.
+
+Loads: each amplifier's fixed output load, its input capacitance and, until
+a block is drawn, estimated wiring and plate parasitics (model.params).  For
+the drawn core the extraction's capacitances take their place
+(model.extraction): every wiring capacitor on the nets it connects in each
+phase, couplings between driven and integrating nets included.
+
+Left out, each of which the transistor benches carry: the switches'
+resistance as it moves with the signal (each switch has its resistance at
+vcm), their charge injection and clock feedthrough, the clock edges' 5 ns
+ramps (an edge is a step; a phase lasts PHASE_S), the CMFB's dynamics (the
+half circuit is purely differential), the OTA's inner poles (its transfer is
+a static curve) and the halves' mismatch.  With them left out, the model's
+HD3 at tt stands within 1 dB of the transistors' on the extracted core
+(doc/studies.md, The model on the extracted core).
 """
 import json
 import sys
@@ -34,7 +49,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design"))
 from scnet import Branch, Network  # noqa: E402
 
-from model.params import (ADC_SAMPLE_F, BOTTOM_SHARE, FS, OUTPUT_LOAD_F, PHASE_S,  # noqa: E402
+from model.extraction import half_circuit  # noqa: E402
+from model.params import (ADC_SAMPLE_F, BOTTOM_SHARE, FS, OUTPUT_LOAD_F, OUTPUT_WIRE_F, PHASE_S,  # noqa: E402
                           TOP_SHARE, VG_WIRE_F)
 
 INTEGRATORS = ["int1", "int2", "int3", "int4", "int5"]
@@ -146,17 +162,35 @@ def draw(units, unit_f, sigma, rng):
     return unit_f * np.sum(1 + sigma * rng.standard_normal(2 * units)) / 2
 
 
-def capacitors(units, unit_f, sigma=0.0, seed=None, pcc=True, cin_f=0.0, parasitics=True):
+def drawn_integrators(core):
+    """Integrators whose virtual grounds and outputs are the drawn core's
+    ports: their wiring is in its extraction."""
+    if core is None:
+        return set()
+    return {n for n in INTEGRATORS if {f"vg{n[-1]}p", f"o{n[-1]}p"} <= set(core.ports)}
+
+
+def capacitors(units, unit_f, sigma=0.0, seed=None, pcc=True, cin_f=0.0, parasitics=True, core=None):
     """Every capacitor of the half circuit with its plates in each phase;
-    cin_f is the OTA input capacitance, one for all or one per integrator."""
+    cin_f is the OTA input capacitance, one for all or one per integrator.
+    core is the drawn core's extraction (model.extraction.Core) or None:
+    the capacitors it holds and the integrators it holds lose their
+    estimated plate and wiring loads and take its wiring instead."""
     rng = np.random.default_rng(seed) if seed is not None else None
     cin = np.broadcast_to(np.asarray(cin_f, float), (len(INTEGRATORS),))
     entries = [pcc_entry(p) for p in units["pcc"]]
     caps = []
+    drawn = drawn_integrators(core)
+    held = set()
+    if core is not None:
+        # the names the core holds, known before any estimated load is added; the wiring
+        # itself needs every capacitor's plates and is added last
+        from model.extraction import owners, unit_owner
+        held = set(owners(core, units, unit_owner(units, core.ports)))
 
     def add(name, farad, plates, is_pcc=False, top_share=TOP_SHARE, bottom_share=BOTTOM_SHARE, switches=None):
         caps.append(Capacitor(name, farad, plates, is_pcc, switches or {}))
-        if not parasitics:
+        if not parasitics or name in held:
             return
         # bottom plate (a side) and top plate (b side) to substrate, on the net of their plate
         for share, side, tag in ((bottom_share, 0, "bot"), (top_share, 1, "top")):
@@ -170,8 +204,11 @@ def capacitors(units, unit_f, sigma=0.0, seed=None, pcc=True, cin_f=0.0, parasit
         add(f"cf_{node}", c, {ph: ((f"out_{node}", 1), (f"vg_{node}", 1)) for ph in (1, 2)},
             top_share=TOP_SHARE, bottom_share=BOTTOM_SHARE)
         always = {ph: ((f"out_{node}", 1), GROUND) for ph in (1, 2)}
-        caps.append(Capacitor(f"load_{node}", OUTPUT_LOAD_F, always))
-        caps.append(Capacitor(f"vgpar_{node}", VG_WIRE_F + cin[INTEGRATORS.index(node)],
+        # a drawn integrator's output and virtual-ground wiring is in the extraction; its
+        # amplifier's own load (CMFB capacitors, drains, switch junctions) and input stay
+        wire_out, wire_vg = (0.0, 0.0) if node in drawn else (OUTPUT_WIRE_F, VG_WIRE_F)
+        caps.append(Capacitor(f"load_{node}", OUTPUT_LOAD_F - OUTPUT_WIRE_F + wire_out, always))
+        caps.append(Capacitor(f"vgpar_{node}", wire_vg + cin[INTEGRATORS.index(node)],
                               {ph: ((f"vg_{node}", 1), GROUND) for ph in (1, 2)}))
     caps.append(Capacitor("adc", ADC_SAMPLE_F, {1: (GROUND, GROUND), 2: (("out_int5", 1), GROUND)},
                           switches={1: ("tg",), 2: ("tg",)}))
@@ -186,6 +223,10 @@ def capacitors(units, unit_f, sigma=0.0, seed=None, pcc=True, cin_f=0.0, parasit
             # switched plate and bottom on vcm (netlist/*.spice)
             shares = {} if "far" in p else {"top_share": BOTTOM_SHARE, "bottom_share": TOP_SHARE}
             add(p["name"], c, pcc_plates(p), True, switches={1: ("tg",), 2: ("tg",)}, **shares)
+    if core is not None:
+        plates = {cap.name: cap.plates for cap in caps}
+        wiring, _ = half_circuit(core, units, plates)
+        caps += [Capacitor(name, farad, wire_plates) for name, farad, wire_plates in wiring]
     for cap in caps:
         # the input is held at its phase-1 sample, which is what every branch on x takes:
         # a plate on x in phase 2 would see the input move, which the model does not carry
@@ -307,7 +348,7 @@ class Phase:
 
 class Filter:
     def __init__(self, units, params=None, ideal=False, pcc=True, seed=1, steps=64, parasitics=True,
-                 switches=True, switched_steps=100):
+                 switches=True, switched_steps=100, core=None):
         self.units = units
         self.params = params
         self.ideal = ideal or params is None
@@ -315,7 +356,7 @@ class Filter:
         sigma = 0.0 if self.ideal else params.mim_sigma
         self.amps = None if self.ideal else params.amplifiers()
         cin = 0.0 if self.ideal else self.amps.cin_f
-        self.caps = capacitors(units, unit_f, sigma, None if self.ideal else seed, pcc, cin, parasitics)
+        self.caps = capacitors(units, unit_f, sigma, None if self.ideal else seed, pcc, cin, parasitics, core)
         nets = [f"{kind}_{n}" for n in INTEGRATORS for kind in ("vg", "out")]
         for cap in self.caps:
             for ph in (1, 2):

@@ -21,6 +21,9 @@ PHASE_S = 1 / (2 * FS) - 20e-9 - 5e-9
 # sampling capacitor on int5 in phase 2, wiring on each virtual ground, and the plate
 # parasitics of every bank as a share of its capacitance (netlist/mkbanks.py)
 OUTPUT_LOAD_F = 0.35e-12
+# the share of OUTPUT_LOAD_F that is output wiring (the section netlists' 80 fF), which a
+# drawn block's extraction replaces
+OUTPUT_WIRE_F = 80e-15
 ADC_SAMPLE_F = 2e-12
 VG_WIRE_F = 40e-15
 BOTTOM_SHARE = 0.04

@@ -1,10 +1,9 @@
 """Writes netlist/capbanks.spice from design/units.json: one subcircuit per
 capacitor of a half circuit, each an array of separate unit instances (never
 m=, which would share one mismatch draw), with its estimated plate
-parasitics (cb_NAME).  For a drawn block the same capacitor is split in two:
-its units alone (cu_NAME), which the layout holds and LVS compares, and its
-estimated plate parasitics alone (cw_NAME), which stay outside the drawn cell
-until its extracted netlist replaces them."""
+parasitics (cb_NAME).  For a drawn block the same capacitor is its units
+alone (cu_NAME), which the layout holds and LVS compares; its plate
+parasitics come from the extracted netlist."""
 import json
 import sys
 from pathlib import Path
@@ -38,14 +37,6 @@ def units_only(name, units, unit):
     return lines
 
 
-def plate_loads(name, units, unit):
-    farad = units * unit["farad"]
-    return [f".subckt cw_{name} top bot vss",
-            f"cbot bot vss {BOTTOM_SHARE * farad:.4g}",
-            f"ctop top vss {TOP_SHARE * farad:.4g}",
-            ".ends"]
-
-
 def main(argv):
     src = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent.parent / "design" / "units.json"
     out = Path(argv[2]) if len(argv) > 2 else Path(__file__).resolve().parent / "capbanks.spice"
@@ -58,7 +49,7 @@ def main(argv):
     for name, units in sizes:
         lines += bank(name, units, unit)
     for name, units in sizes:
-        lines += units_only(name, units, unit) + plate_loads(name, units, unit)
+        lines += units_only(name, units, unit)
     out.write_text("\n".join(lines) + "\n")
 
 

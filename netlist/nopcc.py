@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-SOURCES = ("sec1.spice", "hiq.spice", "hiq_core.spice", "loq.spice")
+SOURCES = ("sec1.spice", "hiq_core.spice", "loq.spice")
 
 # the far-plate nets of the PCC capacitor in the drawn core (ports of hiq_core, netlist/hiq_core.spice)
 FAR_PLATE_NETS = ("pcc2_fp", "pcc2_fn")

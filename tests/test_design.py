@@ -70,19 +70,18 @@ def test_capacitor_banks_are_generated_from_the_units(tmp_path):
 
 def test_every_bank_is_used_once_a_half():
     """Each capacitor is one bank a half: whole (cb_) in the schematic sections, or in the drawn
-    core as its units (cu_, netlist/hiq_core.spice) with its plate loads (cw_, netlist/hiq.spice)
-    on the same nets."""
+    core as its units (cu_, netlist/hiq_core.spice), whose plate parasitics the extraction gives."""
     banks = re.findall(r"^\.subckt cb_(\w+)", (ROOT / "netlist" / "capbanks.spice").read_text(), re.M)
     assert banks
     sections = "".join((ROOT / "netlist" / f).read_text() for f in ("sec1.spice", "loq.spice"))
     core = (ROOT / "netlist" / "hiq_core.spice").read_text()
-    wrapper = (ROOT / "netlist" / "hiq.spice").read_text()
     for bank in banks:
         whole = re.findall(rf"^x\S+ .* cb_{bank}$", sections, re.M)
         units = re.findall(rf"^x\S+ (\S+) (\S+) cu_{bank}$", core, re.M)
-        loads = re.findall(rf"^x\S+ (\S+) (\S+) vss cw_{bank}$", wrapper, re.M)
         assert (len(whole), len(units)) in ((2, 0), (0, 2)), bank
-        assert sorted(units) == sorted(loads), bank
+    # the wrapper holds no estimated load of the drawn core
+    wrapper = (ROOT / "netlist" / "hiq.spice").read_text()
+    assert not re.search(r"^[cx]\S+ .*\b(vss|cw_\w+)$", wrapper, re.M | re.I)
 
 
 def test_pcc_wiring_follows_the_design():

@@ -24,10 +24,6 @@ def test_every_section_has_pcc_lines():
         assert count > 0, name
         text = (pcc.ROOT / "netlist" / name).read_text()
         assert len(strip(text).splitlines()) == len(text.splitlines()) - 3 * count
-    # the drawn core's wrapper holds each of its pcc capacitors' estimated plate loads, one a half
-    count = sum(1 for entry in units["pcc"] if section[entry["node"]] == "hiq_core.spice")
-    text = (pcc.ROOT / "netlist" / "hiq.spice").read_text()
-    assert len(strip(text).splitlines()) == len(text.splitlines()) - 2 * count
 
 
 EXTRACTED = """* hiq_core, extracted by Magic
@@ -83,7 +79,7 @@ def test_composed_deck_leaves_out_a_section_the_cells_supply(tmp_path):
                        supplied={"hiq_core", "ota"})
     assert "hiq_core.spice" not in deck
     assert f".include {tmp_path / 'copy' / 'sec1.spice'}" in deck
-    assert f".include {tmp_path / 'copy' / 'hiq.spice'}" in deck
+    assert f".include {pcc.ROOT / 'netlist' / 'hiq.spice'}" in deck
     # without it, the section comes from the copy's folder
     deck = pcc.compose(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice", tmp_path / "copy")
     assert f".include {tmp_path / 'copy' / 'hiq_core.spice'}" in deck

@@ -81,12 +81,22 @@ def test_failed_run_fails():
     typical.check_log("pd", 0, "ipd_ua = 1.0\n")
 
 
-def test_compose_makes_paths_absolute():
-    deck = typical.compose("pd")
+def test_compose_makes_paths_absolute_and_takes_the_extracted_core(tmp_path):
+    extracted = tmp_path / "hiq_core.spice"
+    extracted.write_text(".subckt hiq_core a b\n.ends\n")
+    deck = typical.compose("pd", extracted=extracted)
     assert f".lib {typical.LIBRARY} tt" in deck
+    assert f".include {extracted}" in deck
+    # the schematic core is left out, the wrapper that instantiates it stays
+    assert "netlist/hiq_core.spice" not in deck and "netlist/hiq.spice" in deck
     for line in deck.splitlines():
         if line.lower().startswith(".include"):
             assert line.split()[1].startswith("/"), line
+
+
+def test_compose_without_the_extracted_core_fails(tmp_path):
+    with pytest.raises(typical.RunError, match="extracted"):
+        typical.compose("pd", extracted=tmp_path / "missing.spice")
 
 
 def test_rows_of_the_specification():
