@@ -60,8 +60,8 @@ hiqsection: setup netlists
 
 # hd3 of both builds against the ota bias unit counts at every sign-off corner, outside sign-off;
 # rows are appended to build/biassweep/table.md, e.g. make biassweep SETS="--set int2=18,int4=18"
-biassweep: setup netlists
-	$(PYTHON) benches/biassweep.py --corners tt,ss_cold,ss_hot,ff_hot --jobs 2 $(SETS)
+biassweep: setup netlists build/extracted/hiq_core.spice
+	$(PYTHON) benches/biassweep.py --corners tt,ss_cold,ss_hot,ff_hot --jobs 2 --extracted build/extracted/hiq_core.spice $(SETS)
 
 # hd3 at the benches' reltol 1e-3 and at half of it, at once (two processes, about 45 minutes),
 # outside sign-off

@@ -123,6 +123,23 @@ def test_corner_models_and_deck():
         bs.kit_section(PDK, "xx", "nom")
 
 
+def test_deck_with_the_extracted_core_leaves_out_its_schematic_section():
+    plain = bs.deck("tt", bs.ROOT / "netlist", "/x/bias.spice", PDK)
+    assert "/hiq_core.spice" in plain
+    deck = bs.deck("tt", bs.ROOT / "netlist", "/x/bias.spice", PDK, core="/x/hiq_core_ext.spice")
+    assert ".include /x/hiq_core_ext.spice" in deck
+    assert "netlist/hiq_core.spice" not in deck and "netlist/hiq.spice" in deck
+
+
+def test_main_refuses_an_extracted_netlist_without_the_core(tmp_path, capsys):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt ota a b\n.ends\n")
+    code = bs.main(["--out", str(tmp_path / "out"), "--extracted", str(other)])
+    assert code == 2 and "does not define hiq_core" in capsys.readouterr().err
+    code = bs.main(["--out", str(tmp_path / "out"), "--extracted", str(tmp_path / "missing.spice")])
+    assert code == 2 and "cannot read the extracted core" in capsys.readouterr().err
+
+
 def write_run(folder, hd3_dbc=None, idd="512.25", code_text=""):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(f"note: a run\n{code_text}idd_ua = {idd}\n")
