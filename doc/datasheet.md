@@ -5,13 +5,12 @@ for the baseband of a low-power receiver, between the mixer and the ADC. It runs
 SKY130, is clocked at 600 kHz and passes 36 kHz. Passive charge compensation (PCC) is placed at the
 first integrator of each section. The filter has no trim, so every figure is untrimmed.
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7c98484
-(verdict SIGNOFF PASS), on the transistor schematic, or from the project's Python model, as
-marked. The high-Q biquad's core is drawn and judged alone (Layout, below); the whole filter's
-figures on that core extracted, from runs of `signoff sim`, are in doc/studies.md (The whole
-filter on the extracted core): every row holds there, with HD3 -71.95, -66.21, -75.97 and -77.34
-dBc at tt, ss_cold, ss_hot and ff_hot. The OTAs take 5.67 uA (int1, 28 bias units) and 3.24 uA
-(int2 to int5, 16 units) at tt.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 9a76631
+(verdict SIGNOFF PASS), on transistors with the high-Q biquad's core drawn and extracted
+(capacitance only) and the other blocks as schematics ("extracted core" below), or from the
+project's Python model, as marked. The same rows with the core's schematic, from the run on commit
+7c98484, are in the README's Results table. The OTAs take 5.67 uA (int1, 28 bias units) and
+3.24 uA (int2 to int5, 16 units) at tt.
 
 ## Ports
 
@@ -43,21 +42,21 @@ dBc at tt, ss_cold, ss_hot and ff_hot. The OTAs take 5.67 uA (int1, 28 bias unit
 
 | parameter | condition | value | limit | source |
 |---|---|---|---|---|
-| passband gain at 5 kHz | every corner | 0.0005 to 0.0071 dB | -0.5 to 0.5 dB | schematic |
-| gain at 30 kHz minus gain at 5 kHz | tt, ss_cold, ss_hot, ff_hot | 0.133, 0.253, 0.160, 0.095 dB | -0.5 to 0.5 dB | schematic |
-| gain at 30 kHz minus gain at 5 kHz | tt, five mismatch samples | 0.131 to 0.156 dB | -0.5 to 0.5 dB | schematic |
-| rejection at 72 kHz | tt | 56.8 dB | at least 55 dB | schematic |
-| attenuation at 80 kHz | tt | 63.3 dB | at least 45 dB | schematic |
-| HD3, 10 kHz, 1 Vpp | tt, ss_cold, ss_hot, ff_hot | -77.5, -72.9, -81.2, -84.1 dBc | at most -60 dBc | schematic |
-| HD3 improvement from PCC | tt | 8.2 dB (-77.5 against -69.3 dBc without PCC) | at least 6 dB | schematic |
-| in-band output noise, 0.1 to 36 kHz | ss_hot | 161 uVrms | at most 350 uVrms | model (estimate) |
-| supply current, running | tt | 271 uA | at most 550 uA | schematic |
-| supply current, power-down | ff_hot | 1.44 uA | at most 5 uA | schematic |
-| output in power-down | every corner | 899.96 to 899.98 mV common mode, 0 mV differential | | schematic |
-| enable to ready | every corner | 42.9 us | at most 60 us | schematic |
-| output common mode at ready | every corner; 5 mismatch samples | 902.2 to 904.5 mV; 900.9 to 903.9 mV | 890 to 910 mV | schematic |
-| bias start-up, enable or supply ramp | every corner; ff, 1.7 V, -40 and 85 C | at most 14.4 us; 15.1 us | at most 20 us | schematic |
-| bias restart after the clocks stop with en high, 20 us and 1 ms | every corner | at most 8.4 and 9.3 us | at most 20 us | schematic |
+| passband gain at 5 kHz | every corner | -0.0425 to -0.0292 dB | -0.5 to 0.5 dB | extracted core |
+| gain at 30 kHz minus gain at 5 kHz | tt, ss_cold, ss_hot, ff_hot | 0.180, 0.331, 0.214, 0.131 dB | -0.5 to 0.5 dB | extracted core |
+| gain at 30 kHz minus gain at 5 kHz | tt, five mismatch samples | 0.169 to 0.204 dB | -0.5 to 0.5 dB | extracted core |
+| rejection at 72 kHz | tt | 59.7 dB | at least 55 dB | extracted core |
+| attenuation at 80 kHz | tt | 61.3 dB | at least 45 dB | extracted core |
+| HD3, 10 kHz, 1 Vpp | tt, ss_cold, ss_hot, ff_hot | -72.0, -66.2, -76.0, -77.3 dBc | at most -60 dBc | extracted core |
+| HD3 improvement from PCC | tt | 6.6 dB (-72.0 against -65.3 dBc without PCC) | at least 6 dB | extracted core |
+| in-band output noise, 0.1 to 36 kHz | ss_hot | 162 uVrms | at most 350 uVrms | model (estimate), with the extracted core's capacitances |
+| supply current, running | tt | 272 uA | at most 550 uA | extracted core |
+| supply current, power-down | ff_hot | 1.44 uA | at most 5 uA | extracted core |
+| output in power-down | every corner | 899.96 to 899.98 mV common mode, 0 mV differential | | extracted core |
+| enable to ready | every corner | 42.9 us | at most 60 us | extracted core |
+| output common mode at ready | every corner; 5 mismatch samples | 902.1 to 904.5 mV; 899.3 to 907.1 mV | 890 to 910 mV | extracted core |
+| bias start-up, enable or supply ramp | every corner; ff, 1.7 V, -40 and 85 C | at most 14.4 us; 15.1 us | at most 20 us | schematic (the bias cell) |
+| bias restart after the clocks stop with en high, 20 us and 1 ms | every corner | at most 8.4 and 9.3 us | at most 20 us | schematic (the bias cell) |
 
 The in-band noise is an estimate from .noise: ngspice has no periodic noise analysis and its
 devices are silent in transient, so the model adds the kT/C noise of every switched capacitor to
@@ -81,7 +80,7 @@ an ideal sine source through 1 kohm.
 The high-Q biquad's core, hiq_core (both OTAs, their reset switches, every branch and PCC switch
 and the common-centroid array of its 890 unit capacitors with 134 dummies), is drawn by
 `layout/hiq_core.tcl` (`make layout`) and judged alone by `signoff/hiq_core.toml`. From its run by
-`.ci/run` on a clean clone of commit 7c98484 (verdict SIGNOFF PASS):
+`.ci/run` on a clean clone of commit 9a76631 (verdict SIGNOFF PASS):
 
 | parameter | condition | value | limit | source |
 |---|---|---|---|---|
@@ -98,7 +97,8 @@ the extraction (capacitance only, `signoff extract`), each capacitor is its unit
 between its own plates, so the ratios hold; int2's virtual grounds carry 360 and 354 fF to vss and
 int3's 248 and 234 fF, the two halves alike; 0.41 pF in all couples onto the integrators' nets
 from driven nets. The layout keeps those nets apart (doc/failures.md, The whole filter on the
-first extracted core).
+first extracted core). Every whole-filter figure of the Performance table is simulated on this
+extraction.
 
 ![hiq_core layout](hiq_core.png)
 
@@ -112,13 +112,14 @@ The response of the design's network with the unit counts against the elliptic p
 ![HD3 spectrum](hd3_spectrum.png)
 
 The hd3 bench's output at tt, read once a period as the ADC samples it, 120 reads over 200 us
-(schematic, signoff run of .ci/run on 7c98484; doc/spectrum_plot.py): HD3 -77.47 dBc, HD5 -116.1
-dBc.
+(extracted core, signoff run of .ci/run on 9a76631; doc/spectrum_plot.py): HD3 -71.95 dBc, HD2
+-96.0 dBc, HD5 -116.0 dBc.
 
 ![output noise density](noise.png)
 
-The output noise density of the model's estimate at ss_hot, from `signoff sim` of the model bench
-(doc/noise_plot.py): 160.9 uVrms over 0.1 to 36 kHz, an estimate from .noise with sampling and
+The output noise density of the model's estimate at ss_hot, from the model bench of the signoff
+run of .ci/run on 9a76631, with the extracted core's capacitances (doc/noise_plot.py): 162.5 uVrms
+over 0.1 to 36 kHz, an estimate from .noise with sampling and
 folding estimated, since ngspice has no periodic noise analysis.
 
 ## Power-down and wake-up

@@ -131,4 +131,4 @@ The first OTA cell had 83 errors in Magic's full rules, metal-1 and metal-2 spac
 With the drawn core extracted (capacitance only) into every whole-filter bench, the first layout gave, in runs of `signoff sim` (one bench and corner each): flatness 0.527 dB at ss_cold against 0.253 on the schematic, over the 0.5 dB row; HD3 -68.31, -62.38, -72.36 and -72.85 dBc at tt, ss_cold, ss_hot and ff_hot against the schematic's -77.47, -72.94, -81.25 and -84.13 (CI's signoff run on 5d129e0); PCC gain 6.97 dB at tt (-68.31 against -61.33 dBc). The extraction put 1.47 pF in all onto the nets whose charge goes straight into an integrator (the virtual grounds, the branches' top plates, h3's held bottom plates) from driven nets: in the core the vertical spines lay in port order, so h1_tn ran beside h1_bp (47 fF) and each branch's other pairs alike; in the array's checkerboard each unit's top plate lay beside the other half's bottom plates; and in the array's channels, in name order, vg2n ran beside o2p (0.26 pF, against 0.05 pF from o2n onto vg2p). A coupling between one half's top plate and the other half's bottom plate subtracts from the capacitor: h7 lost 13% and h6, the damping that sets the high-Q biquad's Q, 1.7%. A channel order that mirrored the halves removed the asymmetry but put int2's output beside its virtual ground, 1.8% more on int2's integrating capacitor than on any other: flatness 0.552 dB at tt and 0.690 at ss_cold. Four gain runs at tt on edited copies of that extraction (plain ngspice, benches/typical.py's deck) took the parts apart: every coupling kept, 0.554 dB; only each capacitor's own and the to-ground couplings, 0.302; no parasitic capacitance, 0.105; int2's own coupling scaled to the others' share, 0.399. Fix (layout/hiq_core.tcl): the array's rows alternate halves (still common-centroid by the point mirror), each channel ends in a vss track the row's width, the quiet nets keep to the middle of every channel, and in the core their spines lie together between two vss shield spines. 0.41 pF is left onto those nets, each capacitor extracts as its units plus 5.2 to 5.7%, and the gain run at tt gives 0.180 dB.
 
 ## The whole filter on the extracted core: the model's agreement lost
-With the drawn core extracted into every whole-filter bench (the configuration of commit 0fbb555), every row run held, but HD3 at tt read -71.95 dBc against the model's -78.09: the goal hd3_model_error_db (at most 3 dB, 0.63 on the schematic) would read 6.14 dB, and the CI run of that commit was stopped before it finished. Cause: the model carries the schematic's estimated plate and wiring loads; hd3 runs at tt on edited copies of the extraction put 3.2 dB on the couplings from driven nets that the layout still leaves (0.41 pF) and 5.4 dB on each capacitor's own parasitics and the loads to ground, and an extracted OTA in the model's block benches moved the model by 0.05 dB (doc/studies.md, The whole filter on the extracted core). Fix not yet made: the configuration keeps the schematic core (commit 7c98484) until the model takes the extraction's capacitors, loads and couplings; signoff/pending lists it (hiq_core_layout).
+With the drawn core extracted into every whole-filter bench (the configuration of commit 0fbb555), every row run held, but HD3 at tt read -71.95 dBc against the model's -78.09: the goal hd3_model_error_db (at most 3 dB, 0.63 on the schematic) would read 6.14 dB, and the CI run of that commit was stopped before it finished. Cause: the model carries the schematic's estimated plate and wiring loads; hd3 runs at tt on edited copies of the extraction put 3.2 dB on the couplings from driven nets that the layout still leaves (0.41 pF) and 5.4 dB on each capacitor's own parasitics and the loads to ground, and an extracted OTA in the model's block benches moved the model by 0.05 dB (doc/studies.md, The whole filter on the extracted core). The configuration kept the schematic core (commit 7c98484) until the model could take the extraction. Fix: the model bench lists hiq_core, reads its extraction from the cells netlist and takes every wiring capacitor onto its half-circuit nets in each phase, couplings across the halves included, in place of the estimated loads of the capacitors and integrators the core holds (model/extraction.py); the configuration lists the core with its layout again. In the signoff run of .ci/run on 9a76631 the model reads -72.74 dBc against the transistors' -71.95 (0.78 dB), with every row met (doc/studies.md, The model on the extracted core).

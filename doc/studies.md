@@ -618,15 +618,15 @@ extraction that separated them. On the product layout every capacitor extracts a
 5.2 to 5.7%, int2's virtual grounds carry 360 and 354 fF to vss and int3's 248 and 234 fF, and
 0.41 pF couples onto the integrators' nets from driven nets (from 1.47 pF).
 
-Every row holds on the extracted core, but HD3 stands 5.5 to 6.8 dB above the schematic's at
-every corner, and the model's agreement goal (at most 3 dB at tt) would read 6.14 dB against the
-model's -78.09 dBc: the model, like the schematic, carries estimated plate and wiring loads (4%
-and 1% of each capacitor, 40 fF on each virtual ground, 0.35 pF on each output), and the
-extraction adds more (each capacitor's 5.4% between its own plates, and about twice the
-estimated wiring on the virtual grounds). The configuration keeps the schematic core until the
-model takes the extracted core's loads; signoff/pending lists it (hiq_core_layout). Not run on
-the extracted core: the gain bench at ss_hot, ff_hot and in the mismatch samples, and the wake and
-pd benches (the wake bench at tt ran on the first layout: 42.93 us to ready, in 1.14 times the schematic's run time).
+Every row holds on the extracted core, and HD3 stands 5.5 to 6.8 dB above the schematic's at
+every corner. Before the model took the extraction, its agreement goal (at most 3 dB at tt) would
+have read 6.14 dB against its -78.09 dBc, since it carried the schematic's estimated plate and
+wiring loads (4% and 1% of each capacitor, 40 fF on each virtual ground, 0.35 pF on each output),
+and the extraction adds more (each capacitor's 5.4% between its own plates, and about twice the
+estimated wiring on the virtual grounds); the configuration kept the schematic core (commit
+7c98484) until the model took the extracted core's capacitances (next section). These runs did
+not include the gain bench at ss_hot, ff_hot and in the mismatch samples, or the wake and pd
+benches; the signoff run of .ci/run on 9a76631 ran all of them on this layout (README, Results).
 
 The model's parameters come from block benches of the schematic OTA. With the OTA drawn by
 layout/hiq_core.tcl and extracted in those benches (a `[[cell]]` ota with its layout, `signoff
@@ -648,3 +648,31 @@ nets onto the integrators' nets costs 3.2 dB, and each capacitor's own 5.2 to 5.
 to ground another 5.4 dB (the schematic, with its estimated loads, reads -77.47 dBc). A model that
 takes the extracted core would need both: the capacitors and loads of the extraction, and the
 couplings from driven nets as branches of their own.
+
+## The model on the extracted core
+
+model/extraction.py reads the drawn core from the cells netlist that signoff hands the model
+bench (hiq_core is in its `cell` list, so the netlist holds Magic's capacitance-only extraction).
+It counts each capacitor's units in each half against design/units.json, and maps every wiring
+capacitor onto the model's half circuit: the core's ports name the model's nets (o2p is int2's
+output, vg3n int3's virtual ground at polarity -1, h1_bp the bottom plate of h1, which is on int1's
+output in phase 1 and on vcm in phase 2, pcc2_fp the far plate of pcc_int2), and every other net
+(supplies, vcm, bias, clocks, the amplifiers' inner nets) is an ac ground. A capacitor C between
+physical nets A and B adds C / 2 between their model nets with their polarities, the half
+circuit's share of the differential charge, so couplings across the halves subtract. The
+capacitors the core holds lose their estimated plate shares, and int2 and int3 their estimated
+virtual-ground and output wiring (40 and 80 fF); the amplifiers' own output load (0.27 pF of the
+0.35 pF) and input capacitance stay. A core whose wiring is exactly the estimates gives the
+estimated model's outputs to 1e-9 V (tests/test_extraction.py).
+
+| run | model HD3 with PCC (dBc) | model without PCC (dBc) | transistors with PCC (dBc) | transistors without PCC (dBc) | error at tt (dB) |
+|---|---|---|---|---|---|
+| signoff run of .ci/run on 7c98484, schematic core, estimated loads | -78.09 | -69.46 | -77.47 | -69.27 | 0.63 |
+| plain Python on run s18e's tt parameters, extracted core, estimated loads | -78.04 | -69.43 | -71.95 | -65.35 | 6.09 |
+| the same with the extraction's capacitances | -72.69 | -65.59 | -71.95 | -65.35 | 0.74 |
+| signoff run of .ci/run on 9a76631, extracted core, the model bench reading it | -72.74 | -65.61 | -71.95 | -65.35 | 0.78 |
+
+The model's noise estimate moves with the loads too: 157.6 uVrms at tt and 162.5 at ss_hot on the
+extracted core (run on 9a76631), against 155.9 at tt on run s18e's parameters with the estimates.
+The model's run takes about 12 s for both builds.
+
