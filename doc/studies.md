@@ -357,6 +357,45 @@ and ss_cold:
 Both sets hold the hd3 and pcc rows at these two corners with int1 stepped by 7% and int2 to int5
 by 12%; neither was run for flatness or at ss_hot and ff_hot, so the product keeps 28 and 16.
 
+### On the extracted core
+
+`benches/biassweep.py --extracted build/extracted/hiq_core.spice` (what `make biassweep` now runs)
+on the product's circuit with the drawn core extracted, as the configuration simulates it; plain
+ngspice, reltol 1e-3, the sequencer as XSPICE logic, one thread a process, eight to nine processes
+at once (runs s19 round 1 and round 2, 2026-12-25 and 26). int1 and int2 to int5 were each stepped
+down by one unit from the product's 28 and 16 (7% and 6%).
+
+| units int1..int5 | corner | HD3 with PCC (dBc) | HD3 without PCC (dBc) | PCC gain (dB) | idd with PCC (uA) |
+|---|---|---|---|---|---|
+| 28 16 16 16 16 | ss_cold | -66.20 | -58.66 | 7.54 | 243.3 |
+| 28 16 16 16 16 | ss_hot | -75.93 | -68.21 | 7.73 | 356.5 |
+| 28 16 16 16 16 | ff_hot | -77.37 | -70.49 | 6.88 | 285.3 |
+| 26 16 16 16 16 | tt | -70.97 | -65.35 | 5.63 | 266.6 |
+| 28 15 15 15 15 | tt | -69.92 | -62.80 | 7.13 | 260.8 |
+| 28 15 15 15 15 | ss_cold | -63.41 | -56.27 | 7.13 | 233.1 |
+| 28 15 15 15 15 | ss_hot | -73.81 | -65.55 | 8.26 | 341.5 |
+| 28 15 15 15 15 | ff_hot | -75.19 | -67.71 | 7.48 | 273.4 |
+
+The product's own figures at tt are those of the signoff run on 9a76631 (-71.95 and -65.35 dBc,
+6.60 dB); its rows here at ss_hot and ff_hot agree with that run's hd3 bench to 0.04 dB. With
+int1 at 26 units the pcc row is missed (5.63 dB against 6): the copy without PCC stays at
+-65.35 dBc, set by int2 and int4 slewing, not by int1, while the filter with PCC loses 1 dB. So
+int1 at 28 is the least count in steps under 10% that meets the pcc row at tt.
+
+int2 to int5 at 15 units hold every row run at every corner: HD3 at ss_cold -63.41 dBc, 3.41 dB
+from the -60 dBc row (0.41 dB inside the 3 dB margin asked of the currents), PCC gain 7.13 dB at
+tt, flatness 0.394 dB at ss_cold (`signoff sim signoff/blellipticfilter.toml gain --corner
+ss_cold --samples 0` on a copy with design/currents.json at 15, run gainB_ssc), and idd_active
+260.8 uA against 272.2.
+The gain bench at 15 units (run gainB_rest, the same copy): flatness 0.224, 0.262 and 0.169 dB at
+tt, ss_hot and ff_hot, 0.220 to 0.235 dB in the five mismatch samples at tt, passband gain -0.046
+to -0.032 dB over the corners.
+The product keeps 16 units: a change of currents changes every row, and the whole signoff run of
+both views (the extracted core for the rows, the schematic core for the README's comparison) at
+15 units was not run in this session; signoff/pending lists it (bias_sweep). 14 units (12% below
+16) was not run on the extracted core; if the next step costs what the step from 16 to 15 did at
+ss_cold (2.8 dB), HD3 there would be near -60.6 dBc, inside the row but outside the margin.
+
 ## Time-step tolerance
 
 The hd3 and pcc benches simulate the sequencer as XSPICE logic of its gate netlist (rtl/gates2xspice.py)
