@@ -182,8 +182,10 @@ committed; "not yet run" means the test exists in the plan only or its bench is 
      - The sign-off run leaves no room for the extracted core.
      - high
      - The KLU solver (1.25 times as fast); the pcc bench's two builds run at once.
-     - CI wall time, printed by .ci/run (run: 1920 s for the signoff run on 8 cores on a clean
-       clone, within the 45-minute aim); option study (run, doc/studies.md).
+     - CI wall time, printed by .ci/run (run: 3448 s for the signoff run on 8 cores on a clean
+       clone of 2e5257f, 3143 s on 9a76631, every whole-filter bench with the extracted core:
+       within the 75 minutes asked with the extracted core, over the 45-minute aim, which
+       signoff/pending lists as signoff_time); option study (run, doc/studies.md).
 
 Third review
 ------------
