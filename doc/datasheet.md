@@ -18,7 +18,7 @@ project's Python model, as marked. The same rows with the core's schematic, from
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V; vss is the substrate |
 | inp, inn | analog in | differential input, common mode at vcm, 1 Vpp differential full scale; switched capacitors (see Input) |
-| outp, outn | analog out | differential output, valid while clk2 is high (int5 holds); drives the ADC's sampling capacitor |
+| outp, outn | analog out | differential output, valid at the end of clk2, where the ADC samples it (int5 holds through clk2 while the output settles from the ADC's charge sharing); drives the ADC's sampling capacitor |
 | vcm | analog in | 0.9 V common-mode reference from outside the macro; the benches drive it through 500 ohm |
 | clk1, clk2 | digital in | two-phase non-overlapping clocks at 600 kHz, at least 20 ns apart; clkgen derives the early and late phases of every switch |
 | en | digital in | enable, asynchronous, active high; low is power-down |
@@ -130,6 +130,6 @@ the clocks with the integrators held in reset for 16 periods, releases them for 
 ready 26 periods after en. With en low the bias, the clocks to every switch and the amplifiers are
 off, and the integrators' reset switches hold both outputs at vcm. The clocks may stop while en is
 high: the bias start-up senses the core current and starts the cell again when they return, and
-the bias current is within 10% of its final value within 9.3 us of their return. The output is valid while clk2 is high, when int5
+the bias current is within 10% of its final value within 9.3 us of their return. The output is valid at the end of clk2, when int5
 holds, and the ADC samples it then; the benches read it 40 ns before the rising edge of clk1, clear
 of the clock edges' charge injection.
