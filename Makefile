@@ -47,7 +47,7 @@ check: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 # the whole filter at typical, the benches at once (one ngspice process each), one table of figures
-typical: setup netlists build/extracted/hiq_core.spice
+typical: setup netlists build/extracted/hiq_core.spice build/extracted/ota.spice
 	$(PYTHON) benches/typical.py $(TYPICAL_BENCHES)
 
 # virtual-ground steps of the pcc integrators with and without pcc, outside sign-off
@@ -83,6 +83,10 @@ build/layout/hiq_core.gds: layout/hiq_core.tcl design/units.json
 build/extracted/hiq_core.spice: build/layout/hiq_core.gds netlist/hiq_core.spice netlist/capbanks.spice \
 		netlist/branches.spice $(XSCHEM_NETLISTS)
 	signoff extract signoff/hiq_core.toml hiq_core
+
+# the OTA drawn alone, extracted (capacitance only) as signoff extracts it for int1, int4 and int5
+build/extracted/ota.spice: build/layout/hiq_core.gds $(XSCHEM_NETLISTS)
+	signoff extract signoff/hiq_core.toml ota
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -1,6 +1,9 @@
 """pcc bench: the hd3 stimulus on the filter and on a copy without its PCC
 branches, at the same bias, as two ngspice processes at once; prints the
-HD3 of both and the improvement (copy minus filter, in dB).
+HD3 of both and the improvement (copy minus filter, in dB).  The whole
+circuit is transistors, the sequencer's gate netlist too (not the hd3
+bench's XSPICE logic), at the hd3 deck's step and tolerance, and the output
+is read as the ADC samples it, as its switch opens at the end of clk2.
 
 Runs under signoff as a command bench: the models come from
 $SIGNOFF_HEADER, the listed cells from $SIGNOFF_NETLIST (the drawn core
@@ -17,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import tones  # noqa: E402
 from benches.spectrum import MeasurementError, read_columns  # noqa: E402
-from benches.hd3deck import KIT_CELLS, SECTIONS, hd3_deck  # noqa: E402
+from benches.hd3deck import KIT_CELLS, SECTIONS, SEQ_TRANSISTORS, hd3_deck  # noqa: E402
 from netlist.nopcc import strip, strip_cells, subckt_names  # noqa: E402
 
 
@@ -27,7 +30,7 @@ def compose(header, cells, kit_cells, section_folder, supplied=()):
     a section that the cells netlist supplies (the drawn core, extracted) is
     taken from the cells netlist alone."""
     return hd3_deck([f".include {header}", f".include {cells}", f".include {kit_cells}"], section_folder,
-                    skip_cells=True, supplied=supplied)
+                    skip_cells=True, supplied=supplied, sequencer=SEQ_TRANSISTORS)
 
 
 def environment():
@@ -65,7 +68,7 @@ def main():
             text = (work / build / "run.log").read_text()
             if code != 0 or "error" in text.lower():
                 raise MeasurementError(f"the {build} run failed (exit {code}); see {work / build / 'run.log'}")
-            figures[build] = tones.figures("hd3", read_columns(work / build / "out.txt", 2))
+            figures[build] = tones.figures("hd3", read_columns(work / build / "out.txt", 2), tones.READ_ADC_LEAD)
             for line in text.splitlines():
                 if line.startswith("idd_ua ="):
                     figures[build]["idd_ua"] = float(line.split("=")[1])

@@ -13,6 +13,12 @@ ota loop gain: each integrator's ota in each clock phase with that phase's loads
 .param tclk={1/600k} tedge=5n tgap=20n
 .param adm=1 acm=1 aout=0
 
+* the bias transient's operating point, ten OTAs with their dc loops closed through lbig and a
+* common-mode servo of gain 100, needs more than ngspice's 100 newton iterations at tt with the
+* drawn OTA extracted, under the kit's compatibility mode (hsa): gmin stepping then completes,
+* and the figures are those of a run that converges without it
+.options itl1=1000
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcms vcms 0 0.9

@@ -23,6 +23,9 @@ PERIOD = 1 / FS
 # the read keeps 30 ns clear of it, because the early phase-2 switches open about 6 ns before
 # the edge and the output then recovers from their charge injection
 READ_LEAD = 10e-9 + 30e-9
+# the ADC's sampling switch (a tg on clk2, benches/common.spice) opens halfway down clk2's 5 ns
+# falling edge, which starts 10 ns before the clk1 edge: the instant the ADC samples the output
+READ_ADC_LEAD = 10e-9 - 2.5e-9
 
 # first sample (in clock periods from t = 0), samples, and tones as cycles in the window
 WINDOWS = {

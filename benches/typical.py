@@ -1,8 +1,10 @@
 """The whole-filter benches at the typical corner, one ngspice process each,
 all at once, in plain ngspice with the kit's tt library; prints one table of
-their figures against the specification's rows.  The drawn core hiq_core is
-simulated extracted (build/extracted/hiq_core.spice, written by
-`signoff extract signoff/hiq_core.toml hiq_core`), as signoff simulates it;
+their figures against the specification's rows.  The drawn blocks are
+simulated extracted, as signoff simulates them: the core hiq_core
+(build/extracted/hiq_core.spice, written by `signoff extract
+signoff/hiq_core.toml hiq_core`) and the OTA of int1, int4 and int5
+(build/extracted/ota.spice, `signoff extract signoff/hiq_core.toml ota`);
 the other blocks are schematics.
 
     python3 benches/typical.py [BENCH ...]
@@ -25,7 +27,7 @@ CORNER = "tt"
 VDD = 1.8
 LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 LIMITS = ROOT / "signoff" / "blellipticfilter.limits.toml"
-EXTRACTED = ROOT / "build" / "extracted" / "hiq_core.spice"
+EXTRACTED = (ROOT / "build" / "extracted" / "hiq_core.spice", ROOT / "build" / "extracted" / "ota.spice")
 
 # figures each bench must give, printed by the deck and then by its post script; the deck's
 # other printed figures are shown too
@@ -46,18 +48,20 @@ class RunError(Exception):
 
 
 def compose(bench, root=ROOT, extracted=EXTRACTED):
-    """The bench's deck with the kit's tt library, the extracted core in place
-    of its schematic and every path made absolute."""
-    if not Path(extracted).is_file():
-        raise RunError(f"no extracted core at {extracted}: run make build/extracted/hiq_core.spice")
+    """The bench's deck with the kit's tt library, the extracted blocks in
+    place of their schematics and every path made absolute."""
+    for path in extracted:
+        if not Path(path).is_file():
+            raise RunError(f"no extracted block at {path}: run make build/extracted/{Path(path).name}")
     lines, replaced = [], False
     for line in (root / "benches" / f"{bench}.sp").read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == ".lib":
-            lines += [f".lib {LIBRARY} {CORNER}", f".include /opt/pdk/{KIT_CELLS}", f".include {extracted}"]
+            lines += [f".lib {LIBRARY} {CORNER}", f".include /opt/pdk/{KIT_CELLS}"]
+            lines += [f".include {path}" for path in extracted]
             replaced = True
         elif words == [".include", "benches/dut.spice"]:
-            lines += dut_includes(root / "netlist", supplied=("hiq_core",))
+            lines += dut_includes(root / "netlist", supplied=("hiq_core", "ota"))
         elif len(words) == 2 and words[0].lower() == ".include":
             lines.append(f".include {root / words[1]}")
         else:
@@ -203,7 +207,7 @@ def main(argv):
     except (RunError, OSError) as err:
         print(f"typical.py: {err}", file=sys.stderr)
         return 1
-    print(f"\nwhole filter, hiq_core extracted, other blocks schematic, {CORNER} ({VDD} V, 27 C), plain ngspice in build/typical\n")
+    print(f"\nwhole filter, hiq_core and ota extracted, other blocks schematic, {CORNER} ({VDD} V, 27 C), plain ngspice in build/typical\n")
     print(table(results, by_figure, [bench for bench in benches if bench in results]))
     for failure in failures:
         print(f"typical.py: {failure}", file=sys.stderr)

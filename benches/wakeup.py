@@ -1,8 +1,10 @@
-"""Figures of the wake bench: enable-to-ready time and the output common
+"""Figures of the wake benches: enable-to-ready time and the output common
 mode when ready rises, from out.txt (wrdata of v(en) v(ready) v(outp)
-v(outn)) in the run folder.
+v(outn)) in the run folder.  With --after N (the wake_tone bench, a tone at
+the input) also the differential output when ready rises and the range of
+the output common mode over the N reads from then on, one a clock period.
 
-    python3 benches/wakeup.py [RUN_FOLDER]
+    python3 benches/wakeup.py [--after N] [RUN_FOLDER]
 """
 import os
 import sys
@@ -27,7 +29,7 @@ def crossings(time, value, level, rising):
     return out
 
 
-def figures(data, vdd):
+def figures(data, vdd, after=0):
     time = data[:, 0]
     en, ready, outp, outn = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
     half = vdd / 2
@@ -43,6 +45,14 @@ def figures(data, vdd):
     edge = np.ceil(ready_up[0] / PERIOD) * PERIOD
     vocm = (sample(time, outp, [edge])[0] + sample(time, outn, [edge])[0]) / 2
     result = {"t_ready_us": t_ready * 1e6, "vocm_mv": vocm * 1e3}
+    if after:
+        reads = edge + np.arange(after) * PERIOD
+        if reads[-1] > time[-1]:
+            raise MeasurementError(f"the run ends before {after} reads after ready")
+        vp, vn = sample(time, outp, reads), sample(time, outn, reads)
+        cm = (vp + vn) / 2
+        result["vod_mv"] = (vp[0] - vn[0]) * 1e3
+        result["vocm_range_mv"] = (cm.max() - cm.min()) * 1e3
     trace = []
     first = int(np.ceil(en_up[0] / PERIOD))
     last = int(min(edge, time[-1]) / PERIOD)
@@ -61,10 +71,22 @@ def figures(data, vdd):
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    args = list(argv[1:])
+    after = 0
+    if args[:1] == ["--after"]:
+        try:
+            after = int(args[1])
+        except (IndexError, ValueError):
+            print("wakeup.py: --after takes a whole number of reads", file=sys.stderr)
+            return 2
+        if after < 1:
+            print("wakeup.py: --after takes at least one read", file=sys.stderr)
+            return 2
+        args = args[2:]
+    folder = Path(args[0]) if args else Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        result, trace = figures(read_columns(folder / "out.txt", 8), vdd)
+        result, trace = figures(read_columns(folder / "out.txt", 8), vdd, after)
     except MeasurementError as err:
         print(f"wakeup.py: {err}", file=sys.stderr)
         return 1

@@ -254,6 +254,16 @@ landed after the second. "Run" has the meaning given above.
      - restart bench rows bias_restart (20 us stop) and bias_restart_long_stop (1 ms stop) at
        every corner (run: 5.2 to 9.2 us; signoff run); crossings run (doc/crossings.md: 5.96 to
        8.46 us); the planted fault bias_no_startup (signoff run).
+   * - W1
+     - The drawn OTA's CMFB couplings lacked mirrors; output common mode followed the signal.
+     - high
+     - OTA drawn in mirror image: devices, MIM units, tracks, spines; clocks apart from ctrl.
+     - wake_tone rows at every corner (run: RUNW1).
+   * - W2
+     - PCC improvement 5.34 dB with the whole circuit on transistors, read as the ADC samples.
+     - high
+     - int1 at 36 bias units (8.26 dB in run pcc24_36).
+     - pcc bench, sequencer as transistors (run: RUNW2).
 
 Minor findings of the third review: the OTA's comments now give ib 3.24 uA at 16 units and 5.67 uA
 for int1 at 28, MN1's Vds and vdsat as the review measured them; the design script prints sec1's

@@ -345,7 +345,10 @@ gds write hiq_caps.gds
 # so the two never cross), and each track runs left to its net's metal-4 spine beside the block,
 # which carries the port label.  Each OTA's devices take rows of their own inside a substrate
 # guard ring of p taps; the switches share rows; the capacitor array is the last row, its ports
-# entering the channel over it.
+# entering the channel over it.  An OTA is drawn in mirror image (draw_block's mirrored groups):
+# its common devices in rows of their own, each p-half device at its n twin's mirror place about
+# the row's centre with the twin flipped, and the channels' tracks and the spines in mirror order
+# (channel_side, pair_groups), so that every coupling between its halves has its mirror.
 
 # a SPICE file's subcircuits: name -> {ports defaults lines}
 proc read_spice {path subs_var} {
@@ -531,7 +534,55 @@ proc via2s {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# one side of a channel's tracks: the other nets, vss, the quiet nets (quiet_first: the reverse)
+# the other half's name of a differential net (a name ending in p or n whose mirror is in nets),
+# or "" for a net common to both halves
+proc mirror_net {n nets} {
+    set last [string index $n end]
+    if {$last ni {p n}} { return "" }
+    set m "[string range $n 0 end-1][expr {$last eq "p" ? "n" : "p"}]"
+    return [expr {[lsearch -exact $nets $m] >= 0 ? $m : ""}]
+}
+# nets split into the common ones, in their order, and groups of a differential pair (p half
+# first) or a lone half, in the order of their first net
+proc pair_groups {nets} {
+    set common {}
+    set groups {}
+    set done {}
+    foreach n $nets {
+        if {[lsearch -exact $done $n] >= 0} continue
+        set half [string index $n end]
+        if {$half ni {p n}} { lappend common $n; continue }
+        set m [mirror_net $n $nets]
+        if {$m eq ""} {
+            set other "[string range $n 0 end-1][expr {$half eq "p" ? "n" : "p"}]"
+            # a half whose mirror is not here stands alone between shields; a net with no
+            # mirror anywhere (vbp) is common
+            if {[info exists ::all_nets] && [lsearch -exact $::all_nets $other] >= 0} {
+                lappend groups [list $n]
+            } else {
+                lappend common $n
+            }
+            lappend done $n
+            continue
+        }
+        lappend groups [expr {$half eq "p" ? [list $n $m] : [list $m $n]}]
+        lappend done $n $m
+    }
+    return [list $common $groups]
+}
+
+# the clock and reset nets that switch rail to rail (the last part of a flattened name)
+set clock_nets {p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb}
+proc is_clock {n} { return [expr {[lindex [split $n /] end] in $::clock_nets}] }
+
+# one side of a channel's tracks: the other nets, vss, the quiet nets (quiet_first: the reverse).
+# Where the other nets hold differential ones or clocks, they are drawn as a mirror image: the p
+# halves first, then the common nets, then the n halves in reverse order, so that each track's
+# neighbours at every distance are the mirrors of its twin's and each coupling between two
+# tracks has its mirror; the common nets' analog ones and their clocks lie apart, and vss shield
+# tracks (=vss) part each group from the next, so that no clock runs beside an analog net.
+# (Pairs side by side between shields left the couplings past a shield, 2 to 6 fF over an OTA's
+# width, without a mirror; a clock beside the CMFB's ctrl, 5.7 fF, moved the output common mode.)
 proc channel_side {nets quiet quiet_first} {
     set q {}
     set o {}
@@ -540,16 +591,56 @@ proc channel_side {nets quiet quiet_first} {
         if {[lsearch -exact $quiet $n] >= 0} { lappend q $n } elseif {$n eq "vss"} { set v $n } else { lappend o $n }
     }
     set q [quiet_order $q]
-    if {$quiet_first} { return [concat $q $v $o] }
-    return [concat $o $v $q]
+    lassign [pair_groups $o] common groups
+    set clocks {}
+    set analog {}
+    foreach n $common { if {[is_clock $n]} { lappend clocks $n } else { lappend analog $n } }
+    if {$groups eq {} && ($clocks eq {} || $analog eq {})} {
+        if {$quiet_first} { return [concat $q $v $o] }
+        return [concat $o $v $q]
+    }
+    set ps {}
+    set ns {}
+    foreach grp $groups {
+        foreach n $grp {
+            if {[string index $n end] eq "p"} { lappend ps $n } else { set ns [linsert $ns 0 $n] }
+        }
+    }
+    set mid {}
+    foreach part [list $ps $analog $clocks $ns] {
+        if {$part eq {}} continue
+        if {$mid ne {}} { lappend mid =vss }
+        set mid [concat $mid $part]
+    }
+    if {$v eq ""} { set v =vss }
+    if {$quiet_first} { return [concat $q $v $mid] }
+    return [concat $mid $v $q]
+}
+
+# devices in rows of at most row_w um, in their order, as many to a row as fit; widths: each
+# device's width in a row, by name
+proc pack_rows {devices widths row_w} {
+    set rows {}
+    set row {}
+    set width 0
+    foreach d $devices {
+        set cw [dict get $widths [lindex $d 0]]
+        if {$width + $cw > $row_w && $row ne {}} { lappend rows $row; set row {}; set width 0 }
+        lappend row $d
+        set width [expr {$width + $cw}]
+    }
+    if {$row ne {}} { lappend rows $row }
+    return $rows
 }
 
 # draw a block: devices {name model nets w l} in rows of at most row_w um, nfets, pfets and
 # MIM units in rows of their own; the nets in ports are labelled as ports, in that order.
+# mirrored: the groups (an OTA: "top" for the OTA alone, its instance name in the core) drawn in
+# mirror image.
 # quiet: the nets whose charge goes straight into an integrator (track_order's first group); in
 # the channels they keep to the middle and their spines lie together, in mirror order, between
 # two vss shield spines
-proc draw_block {cell devices ports row_w rings {quiet {}}} {
+proc draw_block {cell devices ports row_w rings mirrored {quiet {}}} {
     global px mos_cells arr_bb arr_terms arr_ports
     # rows of {device subcell bbox gap}, each group of devices (the first part of their
     # instance path: an OTA) in rows of its own
@@ -564,33 +655,93 @@ proc draw_block {cell devices ports row_w rings {quiet {}}} {
         if {[lsearch -exact $groups $grp] < 0} { lappend groups $grp }
         lappend members($grp) $d
     }
+    set ::all_nets {}
+    foreach d $devices { foreach n [lindex $d 2] { if {$n ni $::all_nets} { lappend ::all_nets $n } } }
+    # each device's subcell, outline and the gap after it, and the width it takes in a row
+    set widths [dict create]
+    foreach d $devices {
+        lassign $d name model nets w l
+        if {$model eq "hiq_caps"} continue
+        if {[string match sky130_fd_pr__*cap* $model]} {
+            set cellof($name) [list hiq_mimunit [list [expr {-$px / 2}] -6.0 [expr {$px / 2}] 5.2] 0.0]
+        } else {
+            set c [lindex [mos_cell $model $w $l] 0]
+            set cellof($name) [list $c [lindex $mos_cells($c) 0] [expr {[string match *pfet* $model] ? 1.4 : 0.6}]]
+        }
+        lassign $cellof($name) c bb gap
+        dict set widths $name [expr {[lindex $bb 2] - [lindex $bb 0] + $gap}]
+    }
     foreach grp $groups {
         foreach kind {nfet pfet cap} {
-            set row {}
-            set width 0
+            set kd {}
             foreach d $members($grp) {
-                lassign $d name model nets w l
-                if {![string match sky130_fd_pr__*${kind}* $model]} continue
-                if {$kind eq "cap"} {
-                    set c hiq_mimunit
-                    set bb [list [expr {-$px / 2}] -6.0 [expr {$px / 2}] 5.2]
-                    set gap 0.0
-                } else {
-                    set c [lindex [mos_cell $model $w $l] 0]
-                    set bb [lindex $mos_cells($c) 0]
-                    set gap [expr {$kind eq "pfet" ? 1.4 : 0.6}]
-                }
-                set cw [expr {[lindex $bb 2] - [lindex $bb 0] + $gap}]
-                if {$width + $cw > $row_w && $row ne {}} {
-                    lappend rows [list $kind $row]
-                    lappend row_group $grp
-                    set row {}
-                    set width 0
-                }
-                lappend row [list $d $c $bb $gap]
-                set width [expr {$width + $cw}]
+                if {[string match sky130_fd_pr__*${kind}* [lindex $d 1]]} { lappend kd $d }
             }
-            if {$row ne {}} { lappend rows [list $kind $row]; lappend row_group $grp }
+            # rows of devices: in order, as many as fit; in a mirrored group (an OTA) the
+            # devices common to both halves first, then rows that hold p-half devices from the
+            # left and, at each one's mirror place about the row's centre, its n-half twin drawn
+            # mirrored (flipped), so that every coupling between neighbours, their stubs and
+            # the tracks mirrors too
+            set seq {}
+            if {[lsearch -exact $mirrored $grp] >= 0} {
+                set kn {}
+                foreach d $kd { foreach n [lindex $d 2] { lappend kn $n } }
+                set mid {}
+                set pairs {}
+                set used {}
+                foreach d $kd {
+                    set m {}
+                    foreach n [lindex $d 2] {
+                        set mn [mirror_net $n $kn]
+                        lappend m [expr {$mn eq "" ? $n : $mn}]
+                    }
+                    if {$m eq [lindex $d 2]} { lappend mid $d; continue }
+                    set first ""
+                    foreach n [lindex $d 2] mn $m { if {$n ne $mn} { set first $n; break } }
+                    if {[string index $first end] ne "p"} continue
+                    set partner {}
+                    foreach e $kd {
+                        if {[lindex $e 0] ni $used && [lindex $e 2] eq $m && [lrange $e 3 4] eq [lrange $d 3 4] &&
+                            [lindex $e 1] eq [lindex $d 1]} {
+                            set partner $e
+                            break
+                        }
+                    }
+                    if {$partner eq ""} { error "$cell: [lindex $d 0] has no mirror device" }
+                    lappend pairs [list $d $partner]
+                    lappend used [lindex $partner 0]
+                    set flip([lindex $partner 0]) 1
+                }
+                if {[llength $pairs] * 2 + [llength $mid] != [llength $kd]} { error "$cell: the $kind devices of $grp do not pair" }
+                set seq [pack_rows $mid $widths $row_w]
+                set lrow {}
+                set rrow {}
+                set width 0
+                foreach pr $pairs {
+                    set cw [expr {2 * [dict get $widths [lindex $pr 0 0]]}]
+                    if {$width + $cw > $row_w && $lrow ne {}} {
+                        lappend seq [concat $lrow $rrow]
+                        set lrow {}
+                        set rrow {}
+                        set width 0
+                    }
+                    lappend lrow [lindex $pr 0]
+                    set rrow [linsert $rrow 0 [lindex $pr 1]]
+                    set width [expr {$width + $cw}]
+                }
+                if {$lrow ne {}} { lappend seq [concat $lrow $rrow] }
+            } else {
+                set seq [pack_rows $kd $widths $row_w]
+            }
+            foreach r $seq {
+                set row {}
+                foreach d $r {
+                    lassign $cellof([lindex $d 0]) c bb gap
+                    lappend row [list $d $c $bb $gap]
+                }
+                lappend rows [list $kind $row]
+                lappend row_group $grp
+            }
         }
     }
     # the capacitor array last, its ports reached from the channel over it
@@ -629,11 +780,22 @@ proc draw_block {cell devices ports row_w rings {quiet {}}} {
     }
     set tp 1.0
     set margin 0.8
+    set nshield 0
     set y 0.0
     for {set i 0} {$i <= $nrows} {incr i} {
         # the quiet nets of both lists meet in the channel's middle, vss between them and the rest
         set down($i) [channel_side [lsort -unique $down($i)] $quiet 0]
         set up($i) [channel_side [lsort -unique $up($i)] $quiet 1]
+        # each vss shield track its own name (=vss#k), on the vss spine
+        foreach dir {down up} {
+            set named {}
+            foreach n [set ${dir}($i)] {
+                if {$n eq "=vss"} { set n "=vss#[incr nshield]" }
+                lappend named $n
+            }
+            set ${dir}($i) $named
+        }
+        if {[info exists ::env(HIQ_TRACE)]} { puts "CHANNEL $cell $i down $down($i) up $up($i)" }
         set k 0
         foreach n $down($i) { set ty($i,d,$n) [expr {$y - $margin - $k * $tp}]; incr k }
         foreach n $up($i) { set ty($i,u,$n) [expr {$y - $margin - $k * $tp}]; incr k }
@@ -659,10 +821,12 @@ proc draw_block {cell devices ports row_w rings {quiet {}}} {
         foreach it $row {
             lassign $it d c bb gap
             lassign $d name model nets
-            set ox [expr {$x - [lindex $bb 0]}]
+            # a flipped cell's outline is its own mirrored about its origin
+            set fl [expr {[info exists flip($name)] ? -1 : 1}]
+            set ox [expr {$fl > 0 ? $x - [lindex $bb 0] : $x + [lindex $bb 2]}]
             set oy [expr {$rbot($i) - [lindex $bb 1]}]
             box [g $ox]um [g $oy]um [g $ox]um [g $oy]um
-            getcell $c child 0 0
+            if {$fl < 0} { getcell $c h child 0 0 } else { getcell $c child 0 0 }
             if {[info exists ::env(HIQ_TRACE)]} { puts "PLACE $cell $name $c $ox $oy $bb" }
             set ends {}
             if {$kind eq "array"} {
@@ -676,16 +840,18 @@ proc draw_block {cell devices ports row_w rings {quiet {}}} {
                 }
             } elseif {$kind eq "cap"} {
                 lassign $nets tn bn
-                # top plate: metal 4 down past the bottom plate, via 3, metal-3 jog, via 2
-                set sx [expr {$ox - 3.0}]
+                # top plate: metal 4 down past the bottom plate, via 3, metal-3 jog, via 2 (a
+                # flipped unit's stubs mirrored, fl = -1)
+                set sx [expr {$ox - $fl * 3.0}]
                 set sy [expr {$oy - 5.5}]
                 rect m4 [expr {$sx - 0.2}] [expr {$sy - 0.3}] [expr {$sx + 0.2}] [expr {$oy - 3.0}]
                 via via3 $sx $sy
-                rect m3 [expr {$sx - 0.3}] [expr {$sy - 0.2}] [expr {$ox - 1.6}] [expr {$sy + 0.2}]
-                via2s [expr {$ox - 1.8}] $sy
-                lappend ends [list d $tn [expr {$ox - 1.8}] $sy]
+                set jx [expr {$ox - $fl * 1.6}]
+                rect m3 [expr {min($sx - 0.3 * $fl, $jx)}] [expr {$sy - 0.2}] [expr {max($sx - 0.3 * $fl, $jx)}] [expr {$sy + 0.2}]
+                via2s [expr {$ox - $fl * 1.8}] $sy
+                lappend ends [list d $tn [expr {$ox - $fl * 1.8}] $sy]
                 # bottom plate: metal 3 down, via 2
-                set bx [expr {$ox + 3.0}]
+                set bx [expr {$ox + $fl * 3.0}]
                 set by [expr {$oy - 4.6}]
                 rect m3 [expr {$bx - 0.2}] [expr {$by - 0.2}] [expr {$bx + 0.2}] [expr {$oy - 3.5}]
                 via2s $bx $by
@@ -694,7 +860,7 @@ proc draw_block {cell devices ports row_w rings {quiet {}}} {
                 lassign $mos_cells($c) bbx dpt gpt spt bpt
                 lassign $nets dn gn sn bn
                 foreach pt [list $dpt $gpt $spt $bpt] n [list $dn $gn $sn $bn] dir {d u d d} {
-                    set sx [expr {$ox + [lindex $pt 0]}]
+                    set sx [expr {$ox + $fl * [lindex $pt 0]}]
                     set sy [expr {$oy + [lindex $pt 1]}]
                     via1 $sx $sy
                     lappend ends [list $dir $n $sx $sy]
@@ -719,6 +885,22 @@ proc draw_block {cell devices ports row_w rings {quiet {}}} {
         set rwidth($i) $x
         incr i
     }
+    # the shields and the tracks of the differential nets run as far as their channel's
+    # farthest track: a stub then crosses the same tracks wherever it stands, so a p stub and
+    # its n twin cross mirror sets of tracks
+    for {set i 0} {$i <= $nrows} {incr i} {
+        foreach dir {d u} lst [list $down($i) $up($i)] {
+            set far -1e9
+            foreach n $lst {
+                if {[info exists xmax($i,$dir,$n)]} { set far [expr {max($far, $xmax($i,$dir,$n))}] }
+            }
+            lassign [pair_groups $lst] common
+            foreach n $lst {
+                if {[info exists xmax($i,$dir,$n)] && $n ni $common && $n ne "vss" && $n ni $quiet} { set xmax($i,$dir,$n) $far }
+                if {[string match =vss#* $n]} { set xmax($i,$dir,$n) $far }
+            }
+        }
+    }
     # a substrate guard ring of p taps (the generator's) round each ringed group, 1 um clear of
     # its rows; the stubs and tracks cross it on metal 2 and 3
     foreach grp $rings {
@@ -735,12 +917,15 @@ proc draw_block {cell devices ports row_w rings {quiet {}}} {
         box [g -1.0]um [g [expr {$rbot($last) - 1.0}]]um [g [expr {$wmax + 0.9}]]um [g [expr {$rtop($first) + 1.0}]]um
         sky130::subconn_guard_draw
     }
-    # spines left of the block, one a net, ports first in their order; tracks run to them.  The
-    # quiet nets' spines come last, in mirror order, between two vss shield spines: the spines
-    # run the block's whole height, and a driven neighbour's would couple onto them
+    # spines left of the block, one a net; tracks run to them.  The common nets' spines come
+    # first, then each differential pair's two spines side by side between vss shield spines,
+    # two between pairs (as their tracks in a channel), then the quiet nets' spines, in mirror order, between two
+    # vss shield spines: the spines run the block's whole height, and a driven neighbour's
+    # would couple onto them.  The ports are labelled in their order
     set nets $ports
     foreach key [lsort [array names xmax]] {
         set n [join [lrange [split $key ,] 2 end] ,]
+        if {[string match =vss#* $n]} continue
         if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
     }
     set order {}
@@ -748,7 +933,14 @@ proc draw_block {cell devices ports row_w rings {quiet {}}} {
     foreach n $nets {
         if {[lsearch -exact $quiet $n] >= 0} { lappend q $n } else { lappend order $n }
     }
-    if {$q ne {}} { set order [concat $order =shield [quiet_order $q] =shield] }
+    lassign [pair_groups $order] common pgroups
+    set order $common
+    foreach grp $pgroups { set order [concat $order =shield $grp =shield] }
+    if {$q ne {}} {
+        if {[lindex $order end] ne "=shield"} { lappend order =shield }
+        set order [concat $order [quiet_order $q] =shield]
+    }
+    if {[info exists ::env(HIQ_TRACE)]} { puts "SPINES $cell $order" }
     set k 0
     set shields {}
     foreach n $order {
@@ -765,6 +957,7 @@ proc draw_block {cell devices ports row_w rings {quiet {}}} {
     foreach key [array names xmax] {
         lassign [split $key ,] ch dir
         set n [join [lrange [split $key ,] 2 end] ,]
+        if {[string match =vss#* $n]} { set n vss }
         set yt $ty($key)
         rect m3 [expr {$spx($n) - 0.3}] [expr {$yt - 0.2}] [expr {$xmax($key) + 0.2}] [expr {$yt + 0.2}]
         via via3 $spx($n) $yt
@@ -805,7 +998,7 @@ proc draw_block {cell devices ports row_w rings {quiet {}}} {
 # ---------------------------------------------------------------- the OTA alone
 read_spice $root/build/xschem/ota.spice subs
 set ota_devices [flatten $subs ota "" {} {} {}]
-draw_block ota $ota_devices [lindex [dict get $subs ota] 0] 90.0 {top}
+draw_block ota $ota_devices [lindex [dict get $subs ota] 0] 90.0 {top} {top}
 
 # ---------------------------------------------------------------- the core
 # every device of hiq_core but the array, flattened from its netlist, in rows as wide as the array
@@ -819,6 +1012,6 @@ if {[llength [lindex $inst 2]] != [llength $arr_ports]} { error "hiq_caps has [l
 set core_quiet {}
 foreach n $arr_ports { if {[is_quiet $n]} { lappend core_quiet $n } }
 draw_block hiq_core $core_devices [lindex [dict get $subs hiq_core] 0] [expr {[lindex $arr_bb 2] - [lindex $arr_bb 0]}] {xota2 xota3} \
-    $core_quiet
+    {xota2 xota3} $core_quiet
 
 quit -noprompt

@@ -1,5 +1,5 @@
-"""Writes the small PNG views of the drawn layout: doc/hiq_core.png and
-doc/hiq_caps.png, from build/layout/*.gds (make layout), with the kit's
+"""Writes the small PNG views of the drawn layout: doc/hiq_core.png,
+doc/hiq_caps.png and doc/ota.png, from build/layout/*.gds (make layout), with the kit's
 KLayout layer colours.  Runs in a Python with the klayout module
 ($PYTHON_EXE):
 
@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = {"hiq_core": 900, "hiq_caps": 700}
+CELLS = {"hiq_core": 900, "hiq_caps": 700, "ota": 600}
 
 
 def write_png(gds, png, longest, layers):

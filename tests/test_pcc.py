@@ -111,3 +111,23 @@ def test_deck_rewrites_bias_supply_and_analysis(tmp_path):
     assert "build/xschem/bias.spice" not in deck
     assert ".param vdd=1.7" in deck and ".param vdd=1.8" not in deck
     assert "tran 10n 1u" in deck and "534u" not in deck and "idd_ua" not in deck
+
+
+def test_composed_deck_runs_the_sequencers_transistors(tmp_path):
+    """The pcc bench simulates the sequencer's gate netlist as transistors, not the hd3
+    deck's XSPICE logic."""
+    deck = pcc.compose(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kit.spice", tmp_path / "copy")
+    assert f".include {pcc.ROOT / 'build' / 'seq' / 'seq.spice'}" in deck
+    assert "seq_logic" not in deck
+
+
+def test_a_deck_without_a_sequencer_to_swap_fails(tmp_path, monkeypatch):
+    from benches import hd3deck
+    bench = tmp_path / "benches"
+    bench.mkdir()
+    (bench / "nosq.sp").write_text("title\n.lib x tt\n.include benches/dut.spice\n.end\n")
+    (bench / "dut.spice").write_text("")
+    monkeypatch.setattr(hd3deck, "ROOT", tmp_path)
+    with pytest.raises(ValueError, match="sequencer"):
+        hd3deck.hd3_deck([".include m"], tmp_path, bench="nosq", sequencer=hd3deck.SEQ_TRANSISTORS)
+    assert "title" in hd3deck.hd3_deck([".include m"], tmp_path, bench="nosq")

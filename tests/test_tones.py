@@ -102,3 +102,16 @@ def test_the_read_is_before_the_edge_not_after(tmp_path):
     first = tones.WINDOWS["hd3"][0]
     assert before[0] == pytest.approx(0.1 if (first - 1) % 2 == 0 else -0.1)
     assert after[0] == pytest.approx(-before[0])
+
+
+def test_the_adc_read_is_where_the_adc_samples(tmp_path):
+    """The ADC's read falls halfway down clk2's falling edge (7.5 ns before the clk1 edge),
+    after the 40 ns read and before the edge: a ramp that changes only in the last 20 ns of each
+    period reads its new value at the ADC's instant and its old value at the 40 ns one."""
+    assert 5e-9 < tones.READ_ADC_LEAD < 10e-9 < tones.READ_LEAD
+    t = np.arange(0, 560e-6, 0.5e-9)
+    since = t - np.ceil(t / T) * T  # negative: time to the next clk1 edge
+    step = np.where(since > -20e-9, 1.0, 0.0)
+    data = np.array([t, step]).T
+    assert tones.window(data, "hd3", lead=tones.READ_ADC_LEAD)[0] == pytest.approx(1.0)
+    assert tones.window(data, "hd3")[0] == pytest.approx(0.0)

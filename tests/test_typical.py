@@ -81,22 +81,30 @@ def test_failed_run_fails():
     typical.check_log("pd", 0, "ipd_ua = 1.0\n")
 
 
-def test_compose_makes_paths_absolute_and_takes_the_extracted_core(tmp_path):
-    extracted = tmp_path / "hiq_core.spice"
-    extracted.write_text(".subckt hiq_core a b\n.ends\n")
-    deck = typical.compose("pd", extracted=extracted)
+def test_compose_makes_paths_absolute_and_takes_the_extracted_blocks(tmp_path):
+    core = tmp_path / "hiq_core.spice"
+    core.write_text(".subckt hiq_core a b\n.ends\n")
+    ota = tmp_path / "ota.spice"
+    ota.write_text(".subckt ota a b\n.ends\n")
+    deck = typical.compose("pd", extracted=(core, ota))
     assert f".lib {typical.LIBRARY} tt" in deck
-    assert f".include {extracted}" in deck
-    # the schematic core is left out, the wrapper that instantiates it stays
+    assert f".include {core}" in deck and f".include {ota}" in deck
+    # the schematic core and the OTA's schematic are left out, the wrapper that instantiates the
+    # core and the other cells' schematics stay
     assert "netlist/hiq_core.spice" not in deck and "netlist/hiq.spice" in deck
+    assert "build/xschem/ota.spice" not in deck and "build/xschem/tg.spice" in deck
     for line in deck.splitlines():
         if line.lower().startswith(".include"):
             assert line.split()[1].startswith("/"), line
 
 
-def test_compose_without_the_extracted_core_fails(tmp_path):
+def test_compose_without_an_extracted_block_fails(tmp_path):
+    core = tmp_path / "hiq_core.spice"
+    core.write_text(".subckt hiq_core a b\n.ends\n")
     with pytest.raises(typical.RunError, match="extracted"):
-        typical.compose("pd", extracted=tmp_path / "missing.spice")
+        typical.compose("pd", extracted=(tmp_path / "missing.spice", tmp_path / "ota.spice"))
+    with pytest.raises(typical.RunError, match="ota.spice"):
+        typical.compose("pd", extracted=(core, tmp_path / "ota.spice"))
 
 
 def test_rows_of_the_specification():

@@ -14,7 +14,7 @@ MODELS = {"n": ("nfet_01v8", "nmos"), "nl": ("nfet_01v8_lvt", "nmos"),
 # capacitors: (name, "c", top, bottom, W, L, comment)
 # every width below is multiplied by this: sized for ib = 4 uA, equal current densities keep every
 # overdrive and so the swing of the 1 uA design; the bias cell delivers 3.24 uA at tt to int2..int5
-# (16 units), a little under the 4 uA design's overdrives, and 5.67 uA to int1 (28 units), above them
+# (16 units), a little under the 4 uA design's overdrives, and 7.29 uA to int1 (36 units), above them
 CURRENT_SCALE = 4
 
 GROUPS = [

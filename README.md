@@ -79,7 +79,7 @@ Two commands set up a fresh machine and run the project:
 | `make typical` | installs the Python packages, builds every netlist from source, draws the high-Q biquad's core and extracts it (`signoff extract`), and runs the whole filter, with that core extracted, at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 40 minutes, set by the hd3 bench, which took 34 minutes at tt in the signoff run on 9a76631 with the cores shared), printing one table of figures against the specification's rows |
 | `make check` | installs the Python packages, builds every netlist and runs the tests (pytest) |
 | `make layout` | draws the high-Q biquad's core in Magic into `build/layout/` (a few seconds), which `signoff run signoff/hiq_core.toml` judges |
-| `make layoutpng` | writes the layout's views doc/hiq_core.png and doc/hiq_caps.png (layout/png.py, in a Python with the klayout module) |
+| `make layoutpng` | writes the layout's views doc/hiq_core.png, doc/hiq_caps.png and doc/ota.png (layout/png.py, in a Python with the klayout module) |
 
 `.ci/run` runs `make check` and `make layout` and then `signoff run` on each configuration in
 `signoff/`, printing each one's wall time (on commit 9a76631: 3143 s for blellipticfilter, with the
@@ -127,7 +127,7 @@ and int5 holds in phase 2, when the ADC samples it.
 | ota | xschem/ota.sch | folded cascode, NMOS input pair, switched-capacitor CMFB with a replica reference, preset while rst is high; about 13 times its ib in all |
 | tg, tgv | xschem/tg.sch, tgv.sch | transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, L = 0.35 um; tg (signal side) W given per branch by its parameters wn and wp (default 2 / 4 um; bottom-plate-sampled branches 2 / 6 to 8 / 24 um, R x C at most 4.25 ns at ss_cold); tgv (virtual-ground side) W 3 and 6 um, 2.6 kohm at ss_cold |
 | clkgen | xschem/clkgen.sch | early and late phases with complements, static when clk_en is low |
-| bias | xschem/bias.sch | beta multiplier with a switched-capacitor resistor of MIM units and start-up; a reference branch of five W 1 / L 8 pfet units (0.2025 uA each at tt) and one output an OTA, each a count of the same units from design/currents.json (int1 28, 5.67 uA at tt; int2 to int5 16, 3.24 uA); its start-up senses the core current, so the cell starts again after a collapse with en high (the clocks stopped) |
+| bias | xschem/bias.sch | beta multiplier with a switched-capacitor resistor of MIM units and start-up; a reference branch of five W 1 / L 8 pfet units (0.2025 uA each at tt) and one output an OTA, each a count of the same units from design/currents.json (int1 36, 7.29 uA at tt; int2 to int5 16, 3.24 uA); its start-up senses the core current, so the cell starts again after a collapse with en high (the clocks stopped) |
 | seq | rtl/seq.sv | wake-up sequencer, synthesised by Yosys to sky130_fd_sc_hd and written as SPICE |
 | sec1, hiq, loq | netlist/*.spice | sections of switches, unit capacitors and one ota per integrator; hiq is its drawn core hiq_core (netlist/hiq_core.spice) with the core's estimated wiring and plate loads |
 | hiq_core, hiq_caps | netlist/hiq_core.spice, layout/hiq_core.tcl | the high-Q biquad's core (both OTAs, reset, branch and PCC switches, the capacitor array hiq_caps), drawn by a Magic script |
@@ -156,6 +156,17 @@ generators (cap_mim_m3_1 7 x 7 um units, MOS with nf = 1 each in a tap ring of i
   shared rows, the MIM units of the OTAs' common-mode feedback in a row, and the array under them.
   Every terminal leaves on a metal-2 stub to a metal-3 track in the channel beside its row, and each
   track runs to its net's metal-4 spine on the left, which carries the port label.
+- ota (alone, and each OTA of the core): drawn in mirror image. The devices common to both halves
+  take rows of their own; in the other rows each p-half device stands at its n twin's mirror place
+  about the row's centre, the twin drawn flipped, and the six MIM units of the common-mode feedback
+  likewise (CCP CAP CBP, then CBN CAN CCN flipped). Each channel's tracks lie in mirror image (the p
+  halves, the common nets, the n halves reversed), the clocks apart from the analog common nets,
+  with a vss shield track between the groups; the differential tracks run as far as the channel's
+  longest, and each pair's spines lie side by side between vss shield spines. So every coupling
+  between the halves has its mirror: in a first layout a plate or track of one half beside one of
+  the other (abp-atn 19.2 fF against 0.4) weighed outn 11% more than outp in the common-mode
+  feedback, and the output common mode followed the differential signal (doc/failures.md, The
+  drawn OTA's common-mode feedback reads the differential signal).
 - The nets whose charge goes straight into an integrator (the virtual grounds, the branches' top
   plates and h3's held bottom plates) keep to the middle of every channel, apart from the driven
   nets, and their spines lie together between two vss shield spines. In a first layout, couplings
@@ -182,24 +193,29 @@ first figure column.
 Every whole-filter bench drives the inputs through 1 kohm per side, vcm through 500 ohm and the
 clocks through 100 ohm with 5 ns edges and 20 ns non-overlap. Each output is loaded with 2 pF that
 is reset to vcm while clk1 is high and connected through a transmission gate while clk2 is high,
-as the ADC's sampling capacitor. The output is read once a period 40 ns before the rising edge of
-clk1 (30 ns before clk2 starts to fall), while int5 holds and no switch moves.
-Spectra come from `benches/spectrum.py`, a coherent FFT with no window.
+as the ADC's sampling capacitor. The gain, stop and hd3 benches read the output once a period
+40 ns before the rising edge of clk1 (30 ns before clk2 starts to fall), while int5 holds and no
+switch moves; the pcc bench reads it as the ADC samples it, when the ADC's switch opens halfway
+down clk2's falling edge (7.5 ns before the rising edge of clk1); the wake benches read the
+common mode at the first clk2 end after ready rises. Spectra come from `benches/spectrum.py`, a
+coherent FFT with no window. The wake_tone bench is the wake bench with the hd3 bench's 1 Vpp
+10 kHz tone at the input from t = 0, as the mixer ahead keeps running while the filter wakes.
 
 The benches add two simulator options, written in `benches/common.spice`: 10 Gohm from every
 node to ground, so that the operating point exists with every switch open, and the KLU solver,
 which takes the same time steps 1.25 times as fast. The kit's standard-cell netlists carry no
 junction or wiring capacitance, without which the sequencer's flip-flops resolve wrongly at the
 analog circuit's time steps; the sequencer's own netlist carries 10 fF on each of its nets and on
-each internal node of its cells, and no other node of the filter has any added. The hd3 and pcc
-benches simulate the same gate netlist as XSPICE logic instead
+each internal node of its cells, and no other node of the filter has any added. The hd3 bench
+simulates the same gate netlist as XSPICE logic instead
 (build/seq/seq_logic.spice, written by rtl/gates2xspice.py, whose cell functions are tested
 against the kit's Liberty), and
 every bench runs at ngspice's default reltol 1e-3. With the logic, halving reltol moves HD3 at tt
 by 0.21 dB; with the sequencer's transistors it moved HD3 by 0.86 dB even at 5e-4, and those
-decks took 1.8 times as long to reach the same figure (doc/studies.md, Time-step tolerance). The wake, pd, gain, stop and
-hiqcore benches keep the sequencer's transistors, so that its cells run at every corner and in the
-mismatch samples. The plain decks set `ng_nomodcheck`, as sign-off does, because the
+decks took 1.8 times as long to reach the same figure (doc/studies.md, Time-step tolerance). Every
+other whole-filter bench keeps the sequencer's transistors, so that its cells run at every corner
+and in the mismatch samples; the pcc bench too, so that its row is judged on the whole circuit on
+transistors. The plain decks set `ng_nomodcheck`, as sign-off does, because the
 kit's model check stops a run at ss on the bias cell's long narrow pfets.
 
 The block benches and the model's decks bias each OTA from the bias cell: a transient of the bias

@@ -132,3 +132,14 @@ With the drawn core extracted (capacitance only) into every whole-filter bench, 
 
 ## The whole filter on the extracted core: the model's agreement lost
 With the drawn core extracted into every whole-filter bench (the configuration of commit 0fbb555), every row run held, but HD3 at tt read -71.95 dBc against the model's -78.09: the goal hd3_model_error_db (at most 3 dB, 0.63 on the schematic) would read 6.14 dB, and the CI run of that commit was stopped before it finished. Cause: the model carries the schematic's estimated plate and wiring loads; hd3 runs at tt on edited copies of the extraction put 3.2 dB on the couplings from driven nets that the layout still leaves (0.41 pF) and 5.4 dB on each capacitor's own parasitics and the loads to ground, and an extracted OTA in the model's block benches moved the model by 0.05 dB (doc/studies.md, The whole filter on the extracted core). The configuration kept the schematic core (commit 7c98484) until the model could take the extraction. Fix: the model bench lists hiq_core, reads its extraction from the cells netlist and takes every wiring capacitor onto its half-circuit nets in each phase, couplings across the halves included, in place of the estimated loads of the capacitors and integrators the core holds (model/extraction.py); the configuration lists the core with its layout again. In the signoff run of .ci/run on 9a76631 the model reads -72.74 dBc against the transistors' -71.95 (0.78 dB), with every row met (doc/studies.md, The model on the extracted core).
+
+## The drawn OTA's common-mode feedback reads the differential signal (layout)
+With the drawn OTA extracted in int1, int4 and int5 as well as in the core, and a 1 Vpp 10 kHz tone at the input from t = 0, the output common mode when ready rose read 915.88 mV with the tone's phase at 316 degrees and 890.45 mV at 136 (wake_tone bench at tt, `signoff sim`, run wt_old, on the layout of commit 04976eb), against 890 to 910 mV; over the 30 reads after ready it swung by 65 mV, in phase with the differential output. Cause: the OTA's six CMFB units stood side by side in one order (CCP CCN CAP CAN CBP CBN) and every channel's tracks lay in name order, so a plate or track of one half ran beside one of the other half with nothing to mirror it: abp-atn 19.2 fF against abn-atp 0.4, bbp-btn 22.3 against 0.4, atp-bbn 18.3 against 0.1 in the OTA alone. In phase 1 abp is on ctrl and atn on outn, so the CMFB's charge balance weighed outn 23 fF (11%) more than outp, and 25 and 31 fF (12 and 15%) in the core's two OTAs. Fix (layout/hiq_core.tcl): each OTA's devices in mirror image, the common ones in rows of their own and each p-half device at its n twin's mirror place about the row's centre, the n twin drawn flipped; every channel's tracks in mirror image too (the p halves, the common nets, the n halves reversed, vss shield tracks between the groups), the differential tracks as long as the channel's longest, and each pair's spines side by side between vss shield spines. The CMFB's weights now differ by 0.7 fF in the OTA alone and 1.0 to 1.5 fF in the core's OTAs (0.3 to 0.7%), and the common mode swings by 0.1 to 2 mV over the 30 reads.
+
+A first mirror order (pairs side by side between single vss shields) left 2 to 3.6 fF between one pair's n track and the next pair's p track, past the shield, without a mirror; the mirror image of the whole channel removed it. The mirror image then put the clock p1 beside the CMFB's ctrl (5.7 fF against 0.3) in the input pair's channel, and the output common mode sat at 912 to 920 mV whatever the tone's phase (runs wt_new at every corner); with that one coupling deleted from the extraction it read 901.8 mV at tt (plain ngspice, run r_nop1). The clocks (p1, p1b, p2, p2b, rst, rstb) now lie apart from the analog common nets, behind a vss shield track, in every channel of the OTA: 0.7 fF is left on ctrl from p1, and the common mode reads 903.6 mV at tt (run r_ex5).
+
+## PCC improvement under 6 dB with the whole circuit on transistors
+The pcc bench simulated the sequencer as XSPICE logic and read the output 40 ns before each clk1 edge; with the sequencer's gate netlist as transistors and the output read as the ADC samples it (halfway down clk2's falling edge), the product's circuit (int1 at 28 bias units, the drawn OTA extracted in int1, int4 and int5) gave -69.75 dBc with PCC against -64.41 without at tt, 5.34 dB against at least 6 (`signoff sim ... pcc --corner tt`, run pcc24_28, on the mirrored OTA layout before the clocks were set apart). Cause: the improvement sat at the limit by design: between 26 and 28 units of int1 it moved by about 1 dB (doc/studies.md, Bias sweep of the far-plate form with per-branch switches, On the extracted core), more than its margin, because PCC1 and PCC2 compensate the charge of int1's input branch and of the branch that int1 drives, while the copy without PCC is set by int2 and int4 slewing and does not move with int1. Attempts, each one run of the same bench on a copy with design/currents.json changed: int1 at 32 units, -72.04 against -64.44 dBc, 7.60 dB (run pcc24_32); int1 at 36 units, -72.54 against -64.28 dBc, 8.26 dB (run pcc24_36), where four more units move it by 0.66 dB. Fix: int1 at 36 units (7.29 uA at tt), at which a step of 7% in int1's current moves the figure by about 0.3 dB against a margin of over 2 dB; idd rises by 22.5 uA.
+
+## stb bench: no operating point at tt with the drawn OTA and int1 at 36 units
+With the drawn OTA extracted in the stb bench's ten loops and the bias cell at 36 units for int1, the bench's first transient found no operating point at tt under the kit's compatibility mode (`set ngbehavior=hsa`, as signoff runs it): gmin and source stepping failed and no phase margin was measured (`signoff sim ... stb`, run v_small); with the OTA's schematic, or the bias cell at 28 units, it converged, as it did without that mode. Cause: the operating point of ten OTAs with their dc loops closed through 1 kH and a common-mode servo of gain 100 took more than ngspice's 100 Newton iterations a step. Fix: the deck allows 1000 (`.options itl1=1000`); gmin stepping then completes and the run gives the phase margins of the run that converged without the mode (89.21 and 91.60 degrees for int1 in phase 1, plain ngspice).
