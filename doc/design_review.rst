@@ -209,7 +209,7 @@ landed after the second. "Run" has the meaning given above.
      - The switched form with C_P from the closed-form equation was built and measured three
        times and costs HD3 (third attempt: -10.62 dB at tt, -51.23 dBc at ss_cold); the product
        keeps the far-plate form and meets the pcc row by raising int1, whose input branch and
-       output branch PCC1 and PCC2 compensate, to 28 units.
+       output branch PCC1 and PCC2 compensate, to 28 units (36 since W2).
      - pcc bench at tt (signoff run of .ci/run on 5d129e0: 8.20 dB, -77.47 against -69.27 dBc); bias sweep of both builds at every corner
        (run, doc/studies.md); the switched form's runs (doc/failures.md). The design script
        prints the closed-form C_P of each site with its terms, for both forms, beside the counts
@@ -221,8 +221,8 @@ landed after the second. "Run" has the meaning given above.
    * - V2
      - C_P2 loads int2 in both phases; flatness 0.537 dB at ss_cold.
      - high
-     - Per-branch switches and no shunt capacitance on the filter's nodes; int1 at 28 units, the
-       others at 16.
+     - Per-branch switches and no shunt capacitance on the filter's nodes; int1 at 28 units (36
+       since W2), the others at 16.
      - gain bench at ss_cold (run gain28_ssc: 0.253 dB; signoff run of .ci/run on 5d129e0: 0.253 dB) and the
        mismatch samples (same run: 0.131 to 0.156 dB).
    * - V3
@@ -258,14 +258,14 @@ landed after the second. "Run" has the meaning given above.
      - The drawn OTA's CMFB couplings lacked mirrors; output common mode followed the signal.
      - high
      - OTA drawn in mirror image: devices, MIM units, tracks, spines; clocks apart from ctrl.
-     - wake_tone rows at every corner (run: RUNW1).
+     - wake_tone row, every corner (run: CI on 127ee57, 902.1 to 905.2 mV).
    * - W2
      - PCC improvement 5.34 dB with the whole circuit on transistors, read as the ADC samples.
      - high
-     - int1 at 36 bias units (8.26 dB in run pcc24_36).
-     - pcc bench, sequencer as transistors (run: RUNW2).
+     - int1 at 36 bias units, where 7% of its current moves the figure by about 0.3 dB.
+     - pcc bench, sequencer as transistors (run: CI on 127ee57, 7.49 dB).
 
-Minor findings of the third review: the OTA's comments now give ib 3.24 uA at 16 units and 5.67 uA
-for int1 at 28, MN1's Vds and vdsat as the review measured them; the design script prints sec1's
+Minor findings of the third review: the OTA's comments now give ib 3.24 uA at 16 units and 7.29 uA
+for int1 at 36, MN1's Vds and vdsat as the review measured them; the design script prints sec1's
 real pole (22.4 kHz, tests/test_design.py); the README's and the datasheet's tables hold the
 product's figures from the signoff run only.

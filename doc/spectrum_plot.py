@@ -1,6 +1,7 @@
-"""Writes doc/hd3_spectrum.png: the spectrum of the hd3 bench's output as the
-ADC samples it (tones.py's read instants, 120 samples at 600 kHz, the 10 kHz
-tone in bin 2), in dB below the fundamental.
+"""Writes doc/hd3_spectrum.png: the spectrum of the hd3 bench's output read
+once a period 40 ns before the rising edge of clk1 (tones.py's read instants,
+120 samples at 600 kHz, the 10 kHz tone in bin 2), in dB below the
+fundamental.
 
     python3 doc/spectrum_plot.py OUT_TXT "CAPTION" [PNG]
 

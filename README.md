@@ -17,49 +17,62 @@ macro has a power-down pin and a sequenced wake-up that ends in `ready`.
 
 ## Results
 
-Every figure below is the product's own, from `signoff run` in `.ci/run` on a clean clone with an
-empty HOME (8 cores). The product's figures are those of commit 9a76631 (verdict SIGNOFF PASS,
-3143 s for signoff/blellipticfilter.toml and 577 s for signoff/hiq_core.toml, 63 minutes for the
-whole of `.ci/run`), in which every whole-filter bench simulates the high-Q biquad's drawn core
-extracted (capacitance only) and the other blocks as schematics. Beside them, the same rows with
-the core's schematic, from the run on commit 7c98484 (SIGNOFF PASS, 3330 s), the last
-configuration that simulated it; the two differ only in that core and its estimated loads. The
-circuit is PCC in its far-plate form, branch switches sized per branch, int1 at 28 bias units and
-int2 to int5 at 16, reltol 1e-3 for every bench, the hd3 and pcc benches with the sequencer as
-XSPICE logic. Each row is the worst over the corners it is judged at; the corners are tt (1.8 V,
-27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
+Every figure below is the product's own, from `signoff run` in `.ci/run` on a clean clone of commit
+127ee57 with an empty HOME (8 cores; `.ci/run` exited 0 in 3334 s): signoff/blellipticfilter.toml
+in 2767 s, verdict SIGNOFF OPEN, with every row met but the five rows of the divided mode, which is
+not built (signoff/pending); signoff/hiq_core.toml in 491 s, verdict SIGNOFF PASS. Every
+whole-filter bench simulates the drawn blocks extracted (capacitance only): the high-Q biquad's
+core hiq_core and the OTA of int1, int4 and int5; the other blocks (switches, clkgen, bias,
+sequencer) are schematics. The circuit is PCC in its far-plate form, branch switches sized per
+branch, int1 at 36 bias units and int2 to int5 at 16, reltol 1e-3 for every bench; the hd3 bench
+simulates the sequencer as XSPICE logic, every other bench as transistors. Each row is the worst
+over the corners it is judged at; the corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot
+(1.7 V, 85 C) and ff_hot (1.9 V, 85 C).
 
-| row | limit | core extracted (9a76631) | core schematic (7c98484) | at | bench | met |
-|---|---|---|---|---|---|---|
-| HD3, 10 kHz, 1 Vpp | at most -60 dBc | -71.95, -66.21, -75.97, -77.34 | -77.47, -72.94, -81.25, -84.13 | tt, ss_cold, ss_hot, ff_hot | hd3 | yes |
-| PCC improvement (copy without PCC minus filter) | at least 6 dB (stretch 10) | 6.60 (-71.95 against -65.35 dBc) | 8.20 (-77.47 against -69.27 dBc) | tt | pcc | yes (stretch no) |
-| passband gain at 5 kHz | -0.5 to 0.5 dB | -0.0425 to -0.0292 | 0.0005 to 0.0071 | every corner | gain | yes |
-| gain at 30 kHz minus gain at 5 kHz | -0.5 to 0.5 dB | 0.180, 0.331, 0.214, 0.131 | 0.133, 0.253, 0.160, 0.095 | tt, ss_cold, ss_hot, ff_hot | gain | yes |
-| the same, five mismatch samples | -0.5 to 0.5 dB | 0.169 to 0.204 | 0.131 to 0.156 | tt | gain | yes |
-| rejection at 72 kHz | at least 55 dB | 59.66 | 56.80 | tt | stop | yes |
-| attenuation at 80 kHz (stretch) | at least 45 dB | 61.25 | 63.29 | tt | stop | yes |
-| output noise 0.1 to 36 kHz, estimate | at most 350 uVrms | 162.5 | 160.9 | ss_hot | model | yes |
-| HD3, model | at most -60 dBc | -72.74 (0.78 dB from the transistors' -71.95) | -78.09 (0.63 dB from -77.47) | tt | model | yes |
-| supply current, running | at most 550 uA | 272.2 | 271.3 | tt | hd3 | yes |
-| supply current, power-down | at most 5 uA | 1.44 | 1.44 | ff_hot | pd | yes |
-| enable to ready | at most 60 us | 42.93 | 42.93 | every corner | wake | yes |
-| output common mode at ready | 890 to 910 mV | 902.1 to 904.5; 899.3 to 907.1 in five mismatch samples | 902.2 to 904.5; 900.9 to 903.9 | every corner | wake | yes |
-| output in power-down | 890 to 910 mV, within 10 mV | 899.96 to 899.98 mV common mode, 0 mV differential | the same | every corner | pd | yes |
-| bias start-up | at most 20 us | 14.42; 15.05 at ff, 1.7 V, -40 C | the same | every corner | startup | yes |
-| bias restart after the clocks stop 20 us / 1 ms with en high | at most 20 us | 8.44 / 9.29 | the same | every corner | restart | yes |
-| bias output error | at most 3% | 0.69; 0.53 at ff, 1.7 V | the same | every corner | biasout | yes |
-| least phase margin, differential and common mode | at least 60 deg | 88.4, 89.6 | the same | every corner | stb | yes |
-| branch switch R x C | at most 4.5 ns | 4.25 | the same | ss_cold | tg | yes |
-| h5's tg and tgv R x C | at most 38 ns | 16.68 | the same | every corner | tg | yes |
+| row | limit | extracted (127ee57) | at | bench | met |
+|---|---|---|---|---|---|
+| HD3, 10 kHz, 1 Vpp | at most -60 dBc | -73.66, -67.76, -78.98, -79.40 | tt, ss_cold, ss_hot, ff_hot | hd3 | yes |
+| PCC improvement (copy without PCC minus filter), whole circuit on transistors, read as the ADC samples | at least 6 dB (stretch 10) | 7.49 (-72.02 against -64.53 dBc) | tt | pcc | yes (stretch no) |
+| passband gain at 5 kHz | -0.5 to 0.5 dB | -0.0709 to -0.0470 | every corner | gain | yes |
+| gain at 30 kHz minus gain at 5 kHz | -0.5 to 0.5 dB | 0.166, 0.319, 0.198, 0.116 | tt, ss_cold, ss_hot, ff_hot | gain | yes |
+| the same, five mismatch samples | -0.5 to 0.5 dB | 0.160 to 0.191 | tt | gain | yes |
+| rejection at 72 kHz | at least 55 dB | 61.58 | tt | stop | yes |
+| attenuation at 80 kHz (stretch) | at least 45 dB | 60.23 | tt | stop | yes |
+| output noise 0.1 to 36 kHz, estimate | at most 350 uVrms | 162.5 | ss_hot | model | yes |
+| HD3, model | at most -60 dBc | -74.62 (0.97 dB from the transistors' -73.66) | tt | model | yes |
+| supply current, running | at most 550 uA | 295.0 | tt | hd3 | yes |
+| supply current, power-down | at most 5 uA | 1.46 | ff_hot | pd | yes |
+| enable to ready | at most 60 us | 42.93 | every corner | wake | yes |
+| output common mode at ready | 890 to 910 mV | 902.1 to 904.8; 898.7 to 905.6 in five mismatch samples | every corner | wake | yes |
+| output common mode at ready, 1 Vpp 10 kHz tone at the input from t = 0 (phases 316 and 136 degrees) | 890 to 910 mV | 902.1 to 905.2 | every corner | wake_tone | yes |
+| output in power-down | 890 to 910 mV, within 10 mV | 899.96 to 899.98 mV common mode, 0 mV differential | every corner | pd | yes |
+| bias start-up | at most 20 us | 15.11; 15.12 at ff, 1.7 V, -40 C | every corner | startup | yes |
+| bias restart after the clocks stop 20 us / 1 ms with en high | at most 20 us | 8.47 / 9.32 | every corner | restart | yes |
+| bias output error | at most 3% | 0.69; 0.53 at ff, 1.7 V | every corner | biasout | yes |
+| least phase margin, differential and common mode | at least 60 deg | 88.1, 89.6 | every corner | stb | yes |
+| branch switch R x C | at most 4.5 ns | 4.25 | ss_cold | tg | yes |
+| h5's tg and tgv R x C | at most 38 ns | 16.68 | every corner | tg | yes |
 
 The model reads the drawn core's extraction from the same run's cells netlist and takes its
-capacitances in place of the estimated loads (model/extraction.py); with it, the model stands
-0.78 dB from the transistors at tt (doc/studies.md, The model on the extracted core).
+capacitances in place of the estimated loads (model/extraction.py), and its block benches
+simulate the extracted OTA; it stands 0.97 dB from the transistors at tt.
 
-The planted faults (an OTA tail at a quarter of its current, a bias start-up tied off, a
-sequencer that raises ready without its reset) were each caught by the same run, and the layout
-fault (the capacitor array's mirror given the same half) by the run of signoff/hiq_core.toml. Rows not yet
-built or met stand in `signoff/pending`.
+The wake_tone row reads the output common mode when ready rises with the tone's phase putting the
+differential output near the positive (316 degrees, +214 to +219 mV) or negative (136 degrees,
+-209 to -212 mV) end of what it reaches then; over the 30 reads that follow, the common mode moves
+by at most 0.5 mV (the bench's vocm_range_mv). On the OTA's earlier drawing it read 915.88 mV at
+tt and swung by 65 mV (doc/failures.md, The drawn OTA's common-mode feedback reads the
+differential signal).
+
+In that run the stb bench's first operating point at ff_hot was reached by ngspice's transient
+fallback, which signoff notes; the phase margins there (88.18 and 90.35 degrees) lie within
+0.41 degrees of a run of the same deck with the OTA's schematic, whose operating point converges
+(doc/failures.md, stb bench: no operating point at tt with the drawn OTA and int1 at 36 units).
+
+The planted faults (an OTA tail at a quarter of its current, drawn again into the OTA's layout; a
+bias start-up tied off; a sequencer that raises ready without its reset) were each caught by the
+same run, and the layout fault (the capacitor array's mirror given the same half) by the run of
+signoff/hiq_core.toml. Rows not yet built or met stand in `signoff/pending`.
 
 The datasheet is doc/datasheet.md. Studies outside sign-off (the bias sweep, the hiq section deck,
 the time-step tolerance and simulation speed) are in doc/studies.md, block benches at the
@@ -76,14 +89,14 @@ Two commands set up a fresh machine and run the project:
 
 | command | what it does |
 |---|---|
-| `make typical` | installs the Python packages, builds every netlist from source, draws the high-Q biquad's core and extracts it (`signoff extract`), and runs the whole filter, with that core extracted, at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 40 minutes, set by the hd3 bench, which took 34 minutes at tt in the signoff run on 9a76631 with the cores shared), printing one table of figures against the specification's rows |
+| `make typical` | installs the Python packages, builds every netlist from source, draws the high-Q biquad's core and the OTA and extracts them (`signoff extract`), and runs the whole filter, with both extracted, at the typical corner (gain, stop, hd3, wake and pd benches at once, one ngspice process each, about 35 minutes, set by the hd3 bench, which took 31 minutes at tt in the signoff run on 127ee57 with the cores shared), printing one table of figures against the specification's rows |
 | `make check` | installs the Python packages, builds every netlist and runs the tests (pytest) |
 | `make layout` | draws the high-Q biquad's core in Magic into `build/layout/` (a few seconds), which `signoff run signoff/hiq_core.toml` judges |
 | `make layoutpng` | writes the layout's views doc/hiq_core.png, doc/hiq_caps.png and doc/ota.png (layout/png.py, in a Python with the klayout module) |
 
 `.ci/run` runs `make check` and `make layout` and then `signoff run` on each configuration in
-`signoff/`, printing each one's wall time (on commit 9a76631: 3143 s for blellipticfilter, with the
-core extracted, and 577 s for hiq_core, 63 minutes for the whole of `.ci/run`).
+`signoff/`, printing each one's wall time (on commit 127ee57: 2767 s for blellipticfilter and 491 s
+for hiq_core, 56 minutes for the whole of `.ci/run`).
 
 The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice,
 xschem, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict,
@@ -172,21 +185,25 @@ generators (cap_mim_m3_1 7 x 7 um units, MOS with nf = 1 each in a tap ring of i
   nets, and their spines lie together between two vss shield spines. In a first layout, couplings
   from driven nets onto them (1.47 pF in all) took up to 13% from a branch and put the whole
   filter's flatness at 0.527 dB at ss_cold (doc/failures.md, The whole filter on the first
-  extracted core); now 0.41 pF is left and each capacitor extracts as its units plus 5.2 to 5.7%.
+  extracted core); in the extraction of commit 9a76631, 0.41 pF was left and each capacitor
+  extracted as its units plus 5.2 to 5.7% (not counted again on the present drawing, whose array
+  is unchanged).
 
 `signoff/hiq_core.toml` (kind analog) judges hiq_caps, ota and hiq_core. In its run by `.ci/run`
-on a clean clone of commit 9a76631 (verdict SIGNOFF PASS, 577 s) every one has zero DRC errors in
+on a clean clone of commit 127ee57 (verdict SIGNOFF PASS, 491 s) every one has zero DRC errors in
 the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS (Magic
-extraction, Netgen): hiq_core is 456,899 um2 (hiq_caps 197,107 um2; ota alone 23,739 um2), with
-19.1 pF of extracted wiring capacitance (hiq_caps 12.6 pF, ota alone 1.39 pF). Its one row, on the
-extracted core alone (hiqcore bench: sec1 into hiq_core, 10 kHz, 1 Vpp), holds int3's gain within
--0.0028 to -0.0095 dB of the design's network over tt, ss_cold, ss_hot and ff_hot (limit 0.5 dB).
-Its planted layout fault (tests/faults/mirror_same_half.patch, the array's mirror given the same
-half) is caught by LVS. Every whole-filter bench of signoff/blellipticfilter.toml simulates this
-core extracted (its `[[cell]]` hiq_core with `layout` and `parasitics = "c"`): the Results table's
-first figure column.
+extraction, Netgen): hiq_core is 576,021 um2 (hiq_caps 197,107 um2; ota alone 33,158 um2), with
+21.1 pF of extracted wiring capacitance (hiq_caps 12.6 pF, ota alone 1.75 pF). Its one row, on the
+extracted core alone (hiqcore bench: sec1 with the extracted OTA into hiq_core, 10 kHz, 1 Vpp),
+holds int3's gain within -0.0253 to -0.0380 dB of the design's network over tt, ss_cold, ss_hot and
+ff_hot (limit 0.5 dB). Its planted layout fault (tests/faults/mirror_same_half.patch, the array's
+mirror given the same half) is caught by LVS. Every whole-filter bench of
+signoff/blellipticfilter.toml simulates this core and the OTA extracted (their `[[cell]]` entries
+with `layout` and `parasitics = "c"`): the Results table's figures.
 
 ![hiq_core](doc/hiq_core.png)
+
+![ota](doc/ota.png)
 
 ## Bench conditions
 

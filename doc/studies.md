@@ -339,8 +339,10 @@ so the figure no longer rests on a cancellation. Raising int1 raises the PCC gai
 6.18 dB at 24 units as reltol goes from 1e-3 to 5e-4; 8.81 at 28 and 10.03 at 32), because PCC1
 and PCC2 compensate the charge of int1's input branch and of the branch that int1 drives, and the
 copy without PCC is set by int1's settling instead (it stays near -68.3 dBc). Raising every OTA to
-20 units buys little HD3 at ss_cold and no PCC gain. The product takes int1 at 28 units, the least
-count with the pcc row met with margin at tt; at 24 it holds by 0.18 dB only. At 16 units each,
+20 units buys little HD3 at ss_cold and no PCC gain. On these benches int1 at 28 units was the least
+count with the pcc row met with margin at tt; at 24 it holds by 0.18 dB only. The product now
+takes 36, chosen on the pcc bench with the whole circuit on transistors (doc/failures.md, PCC
+improvement under 6 dB with the whole circuit on transistors). At 16 units each,
 the same branch's gain bench gave a flatness of 0.294 dB at ss_cold.
 
 Two sets nearer the edge, by `make biassweep` on the benches as they now stand (the sequencer as
@@ -380,7 +382,9 @@ The product's own figures at tt are those of the signoff run on 9a76631 (-71.95 
 6.60 dB); its rows here at ss_hot and ff_hot agree with that run's hd3 bench to 0.04 dB. With
 int1 at 26 units the pcc row is missed (5.63 dB against 6): the copy without PCC stays at
 -65.35 dBc, set by int2 and int4 slewing, not by int1, while the filter with PCC loses 1 dB. So
-int1 at 28 is the least count in steps under 10% that meets the pcc row at tt.
+on that bench int1 at 28 was the least count in steps under 10% that met the pcc row at tt; the
+product now takes 36 (doc/failures.md, PCC improvement under 6 dB with the whole circuit on
+transistors).
 
 int2 to int5 at 15 units hold every row run at every corner: HD3 at ss_cold -63.41 dBc, 3.41 dB
 from the -60 dBc row (0.41 dB inside the 3 dB margin asked of the currents), PCC gain 7.13 dB at
