@@ -15,8 +15,9 @@ ota loop gain: each integrator's ota in each clock phase with that phase's loads
 
 * the bias transient's operating point, ten OTAs with their dc loops closed through lbig and a
 * common-mode servo of gain 100, needs more than ngspice's 100 newton iterations at tt with the
-* drawn OTA extracted, under the kit's compatibility mode (hsa): gmin stepping then completes,
-* and the figures are those of a run that converges without it
+* drawn OTA extracted, under the kit's compatibility mode (hsa); at ff_hot it still comes from
+* ngspice's transient fallback (doc/failures.md, stb bench: no operating point at tt with the
+* drawn OTA and int1 at 36 units)
 .options itl1=1000
 
 vdd vdd 0 {vdd}

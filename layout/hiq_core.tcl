@@ -580,9 +580,8 @@ proc is_clock {n} { return [expr {[lindex [split $n /] end] in $::clock_nets}] }
 # halves first, then the common nets, then the n halves in reverse order, so that each track's
 # neighbours at every distance are the mirrors of its twin's and each coupling between two
 # tracks has its mirror; the common nets' analog ones and their clocks lie apart, and vss shield
-# tracks (=vss) part each group from the next, so that no clock runs beside an analog net.
-# (Pairs side by side between shields left the couplings past a shield, 2 to 6 fF over an OTA's
-# width, without a mirror; a clock beside the CMFB's ctrl, 5.7 fF, moved the output common mode.)
+# tracks (=vss) part each group from the next, so that no clock runs beside an analog net
+# (doc/failures.md, The drawn OTA's common-mode feedback reads the differential signal).
 proc channel_side {nets quiet quiet_first} {
     set q {}
     set o {}
@@ -919,9 +918,9 @@ proc draw_block {cell devices ports row_w rings mirrored {quiet {}}} {
     }
     # spines left of the block, one a net; tracks run to them.  The common nets' spines come
     # first, then each differential pair's two spines side by side between vss shield spines,
-    # two between pairs (as their tracks in a channel), then the quiet nets' spines, in mirror order, between two
-    # vss shield spines: the spines run the block's whole height, and a driven neighbour's
-    # would couple onto them.  The ports are labelled in their order
+    # two between pairs, then the quiet nets' spines, in mirror order, between two vss shield
+    # spines: the spines run the block's whole height, and a driven neighbour's would couple
+    # onto them.  The ports are labelled in their order
     set nets $ports
     foreach key [lsort [array names xmax]] {
         set n [join [lrange [split $key ,] 2 end] ,]

@@ -60,9 +60,7 @@ simulate the extracted OTA; it stands 0.97 dB from the transistors at tt.
 The wake_tone row reads the output common mode when ready rises with the tone's phase putting the
 differential output near the positive (316 degrees, +214 to +219 mV) or negative (136 degrees,
 -209 to -212 mV) end of what it reaches then; over the 30 reads that follow, the common mode moves
-by at most 0.5 mV (the bench's vocm_range_mv). On the OTA's earlier drawing it read 915.88 mV at
-tt and swung by 65 mV (doc/failures.md, The drawn OTA's common-mode feedback reads the
-differential signal).
+by at most 0.5 mV (the bench's vocm_range_mv).
 
 In that run the stb bench's first operating point at ff_hot was reached by ngspice's transient
 fallback, which signoff notes; the phase margins there (88.18 and 90.35 degrees) lie within
@@ -176,10 +174,8 @@ generators (cap_mim_m3_1 7 x 7 um units, MOS with nf = 1 each in a tap ring of i
   halves, the common nets, the n halves reversed), the clocks apart from the analog common nets,
   with a vss shield track between the groups; the differential tracks run as far as the channel's
   longest, and each pair's spines lie side by side between vss shield spines. So every coupling
-  between the halves has its mirror: in a first layout a plate or track of one half beside one of
-  the other (abp-atn 19.2 fF against 0.4) weighed outn 11% more than outp in the common-mode
-  feedback, and the output common mode followed the differential signal (doc/failures.md, The
-  drawn OTA's common-mode feedback reads the differential signal).
+  between the halves has its mirror, and the common-mode feedback weighs both outputs alike
+  (doc/failures.md, The drawn OTA's common-mode feedback reads the differential signal).
 - The nets whose charge goes straight into an integrator (the virtual grounds, the branches' top
   plates and h3's held bottom plates) keep to the middle of every channel, apart from the driven
   nets, and their spines lie together between two vss shield spines. In a first layout, couplings

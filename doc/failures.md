@@ -142,4 +142,4 @@ A first mirror order (pairs side by side between single vss shields) left 2 to 3
 The pcc bench simulated the sequencer as XSPICE logic and read the output 40 ns before each clk1 edge; with the sequencer's gate netlist as transistors and the output read as the ADC samples it (halfway down clk2's falling edge), the product's circuit (int1 at 28 bias units, the drawn OTA extracted in int1, int4 and int5) gave -69.75 dBc with PCC against -64.41 without at tt, 5.34 dB against at least 6 (`signoff sim ... pcc --corner tt`, run pcc24_28, on the mirrored OTA layout before the clocks were set apart). Cause: the improvement sat at the limit by design: between 26 and 28 units of int1 it moved by about 1 dB (doc/studies.md, Bias sweep of the far-plate form with per-branch switches, On the extracted core), more than its margin, because PCC1 and PCC2 compensate the charge of int1's input branch and of the branch that int1 drives, while the copy without PCC is set by int2 and int4 slewing and does not move with int1. Attempts, each one run of the same bench on a copy with design/currents.json changed: int1 at 32 units, -72.04 against -64.44 dBc, 7.60 dB (run pcc24_32); int1 at 36 units, -72.54 against -64.28 dBc, 8.26 dB (run pcc24_36), where four more units move it by 0.66 dB. Fix: int1 at 36 units (7.29 uA at tt), at which a step of 7% in int1's current moves the figure by about 0.3 dB; idd rises by 22.5 uA. With the OTA's clocks then set apart from ctrl (the entry before) the bench reads 7.49 dB (-72.02 against -64.53 dBc, run v_pcc), 1.49 dB over the row.
 
 ## stb bench: no operating point at tt with the drawn OTA and int1 at 36 units
-With the drawn OTA extracted in the stb bench's ten loops and the bias cell at 36 units for int1, the bench's first transient found no operating point at tt under the kit's compatibility mode (`set ngbehavior=hsa`, as signoff runs it): gmin and source stepping failed and no phase margin was measured (`signoff sim ... stb`, run v_small); with the OTA's schematic, or the bias cell at 28 units, it converged, as it did without that mode. Cause: the operating point of ten OTAs with their dc loops closed through 1 kH and a common-mode servo of gain 100 took more than ngspice's 100 Newton iterations a step. Fix: the deck allows 1000 (`.options itl1=1000`); gmin stepping then completes and the run gives the phase margins of the run that converged without the mode (89.21 and 91.60 degrees for int1 in phase 1, plain ngspice).
+With the drawn OTA extracted in the stb bench's ten loops and the bias cell at 36 units for int1, the bench's first transient found no operating point at tt under the kit's compatibility mode (`set ngbehavior=hsa`, as signoff runs it): gmin and source stepping failed and no phase margin was measured (`signoff sim ... stb`, run v_small); with the OTA's schematic, or the bias cell at 28 units, it converged, as it did without that mode. Cause: the operating point of ten OTAs with their dc loops closed through 1 kH and a common-mode servo of gain 100 took more than ngspice's 100 Newton iterations a step. Fix: the deck allows 1000 (`.options itl1=1000`); gmin stepping then completes and the run gives the phase margins of the run that converged without the mode (89.21 and 91.60 degrees for int1 in phase 1, plain ngspice). At ff_hot the operating point still comes from ngspice's transient fallback, which signoff notes (signoff run of .ci/run on 127ee57); gminsteps=100, itl1=5000 and method=gear did not change that (plain ngspice on that run's deck), and its 22 phase margins lie within 0.41 degrees of the same deck with the OTA's schematic, whose operating point converges by gmin stepping.
